@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# Makefile  Build, benches and sign-off of ratwake
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+BUILD   := build
+CONFIG  := signoff/ratwake.toml
+RTL     := rtl/ratwake_logic_cosim.sv rtl/ratwake_logic.sv
+COSIM   := $(BUILD)/cosim/ratwake_logic.so
+TABLES  := $(BUILD)/gmid/gmid_T27.csv
+
+.PHONY: all tables cosim test rx_typical signoff pending clean
+
+all: tables cosim
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+
+tables: $(TABLES)
+
+$(TABLES): sizing/gmid.py
+	$(PYTHON) sizing/gmid.py 27
+
+cosim: $(COSIM)
+
+# vlnggen names its library after a .v source, so the .sv build lands in
+# a bare '.so' that is renamed here.
+$(COSIM): $(RTL)
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cp $(RTL) $(BUILD)/cosim/
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module ratwake_logic_cosim \
+	    $(notdir $(RTL)) > vlnggen.log 2>&1
+	test -f $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+	mv $(BUILD)/cosim/.so $@
+
+# ---------------------------------------------------------------------------
+# Tests and benches
+# ---------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+rx_typical: all
+	signoff sim $(CONFIG) rx_typical --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD) spec

@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# trim.py  Comparator offset, trim step and held-code margins
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ratwake import spice, trim  # noqa: E402
+
+TRIM_TEMP = 27
+TRIM_VDD  = 1.8
+COLD      = -40
+HOT       = 85
+
+
+def main():
+    netlist = spice.corner_netlist()
+    folder = spice.run_folder("trim")
+    header = spice.corner_header(temp=TRIM_TEMP, vdd=TRIM_VDD)
+
+    # datasheet trim at 27 C and 1.8 V
+    zero = trim.search(header, netlist, folder)
+    idle = trim.idle_code(zero)
+
+    # every code's trip point, for the step
+    centres = {code: trim.expected_trip_mv(code, zero)
+               for code in range(trim.LOWEST, trim.HIGHEST + 1)}
+    sweep = trim.offsets(header, netlist, folder, centres, "sweep")
+
+    # absolute trip points around the zero code
+    codes = sorted({0, zero - 1, zero, idle} & set(centres))
+    absolute = trim.absolute_trips(header, netlist, folder,
+                                   {code: centres[code] for code in codes}, "absolute")
+    trim.check_zero(zero, absolute)
+
+    # idle code held at the temperature ends
+    margins = {}
+    for name, temp in (("cold", COLD), ("hot", HOT)):
+        held = trim.absolute_trips(spice.corner_header(temp=temp, vdd=TRIM_VDD), netlist, folder,
+                                   {idle: centres[idle]}, name)
+        margins[name] = -held[idle]
+
+    print(f"zero_code = {zero}")
+    print(f"offset_untrimmed_mv = {absolute[0]:.4f}")
+    print(f"offset_trimmed_mv = {trim.best_offset_mv({c: absolute[c] for c in (zero - 1, zero)}):.4f}")
+    print(f"step_error_pct = {trim.step_error_pct(sweep):.3f}")
+    print(f"margin_mv = {-absolute[idle]:.4f}")
+    print(f"margin_cold_mv = {margins['cold']:.4f}")
+    print(f"margin_hot_mv = {margins['hot']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,127 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Review findings and the tests that cover them
+.. ---------------------------------------------------------------------------
+
+=========================
+ratwake design review
+=========================
+
+1. Findings
+===========
+
+The plan was read by reviewers who had no part in it, working concrete cases
+by hand from the kit's data. No circuit was simulated for the review. Each
+finding is listed below with its failing case, its severity, the fix taken and
+the test or run that covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A ladder of 32 diodes in series has a baseband pole near 0.5 kHz
+       against a 61 us chip, so rx_typical never wakes, and capacitors sized
+       for 433 MHz lose 28 dB at 500 kHz.
+     - serious
+     - Four diodes in series a ladder (rds 80 kOhm, replica 1 to 32), about
+       4 pF a node. The 500 kHz substitution loss is printed and stated.
+     - frontend bench (substitution loss, ladder pole, pin capacitance),
+       rx_typical, rx_corners
+   * - 2
+     - The start bit's high chip ends before VOAMP crosses the idle threshold
+       back, so DIN stays high for 1.5 chips and the start bit decodes as a
+       violation.
+     - serious
+     - Baseband time constant at most 4 us, delay element about 0.1 chip,
+       threshold time constant 6 to 16 chips.
+     - rx_typical and rx_corners from silence with first bits 1 and 0, and
+       the printed width of the first DIN chip
+   * - 3
+     - An R times C oscillator period spans 0.78 to 1.23 of nominal over the
+       resistor and capacitor corners, so the second of two equal chips is
+       sampled outside its middle half.
+     - serious
+     - Four-bit period trim CTRIM set at 27 C, MOS gate capacitance as the
+       timing load and a supply-ratiometric bias.
+     - cdr rows with the trim procedure, crossing runs
+   * - 4
+     - With one gate bias for the whole ladder, Rin falls to about 0.4 of its
+       nominal value at -40 dBm and the conversion compresses.
+     - serious
+     - Shallow ladder, and the front-end bench reports Rin and conversion at
+       -45 and -40 dBm for the model to use.
+     - frontend bench, model_agreement (model not built yet)
+   * - 5
+     - A planted fault that cuts one trim unit opens a gap that no sample of
+       30 reaches, so the fault is never caught.
+     - serious
+     - Plant the trim's sign switches driven from one phase instead.
+     - the planted fault on offset_trimmed (not built yet)
+   * - 6
+     - The crossing runs skipped fast and hot at low supply, the case with the
+       most leakage and the fastest oscillator.
+     - serious
+     - Crossings are slow and cold at 1.98 V, fast and hot at 1.62 V, and each
+       process with the opposite passives.
+     - crossing runs (not run yet)
+   * - 7
+     - Trim currents on the input pair give a step that grows to 6.6 mV at the
+       range ends and drifts with temperature.
+     - minor
+     - Trim currents act on a linear element, with the idle margin stated in
+       millivolts across the sign bit.
+     - trim bench step error
+   * - 8
+     - A 4 to 16 ms threshold filter needs hundreds of megohms as a passive RC.
+     - minor
+     - Subthreshold transconductor into MIM, rate-switched.
+     - threshold bench at every corner
+   * - 9
+     - A comparator input wired to the virtual ground leaves VOAMP unchanged,
+       so a model fault planted there moves no model figure.
+     - serious
+     - Plant Cin and Cf exchanged in the bba instead.
+     - the planted fault on sensitivity (not built yet)
+
+2. Second reading
+=================
+
+A second reading of the plan found three more cases, again without
+simulation. They are listed below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Trim currents from the PTAT bias give a correction proportional to
+       absolute temperature while the mismatch it cancels stays constant. A
+       part trimmed by 36 mV at 27 C keeps only 28 mV at -40 C and loses its
+       6 mV idle margin, so DIN rests high.
+     - serious
+     - See the comparator's notes in the design notes.
+     - trim bench, idle margins at -40 C and 85 C with the 27 C code held
+   * - 11
+     - Trimming again at each corner's supply removes the oscillator's supply
+       error, which a part trimmed once at 1.8 V keeps.
+     - serious
+     - Both trims are found once at 27 C and 1.8 V for the corner's process
+       and passives, then held while supply and temperature move.
+     - rx_typical, rx_corners and cdr benches
+   * - 12
+     - The agreement row compares a 500 kHz conversion that the sensitivity
+       runs never use, so an error in the 433 MHz table goes unseen.
+     - serious
+     - Compare VOAMP at 433 MHz and -40 dBm with the model's parameters as
+       in the sensitivity run.
+     - model_agreement (model not built yet)

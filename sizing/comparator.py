@@ -1,0 +1,130 @@
+# ---------------------------------------------------------------------------
+# comparator.py  Comparator, threshold and trim sizes
+# ---------------------------------------------------------------------------
+import math
+
+from sizing import gmid
+
+# ---------------------------------------------------------------------------
+# Targets
+# ---------------------------------------------------------------------------
+
+UNIT_CURRENT     = 10e-9      # one VBN unit, nfet W=1 L=4
+UNIT_WIDTH       = 1.0
+UNIT_LENGTH      = 4.0
+
+FIRST_CURRENT    = 20e-9
+SECOND_CURRENT   = 30e-9
+PAIR_GM_ID       = 24.0
+MIRROR_GM_ID     = 17.0
+
+CHIP             = {0: 500e-6, 1: 61.04e-6}
+TAU_CHIPS        = 10.0       # centre of the 6 to 16 chip window
+THRESHOLD_CAP    = 20e-12
+SLOW_DEPTH       = 11         # series devices of the slow tail
+MAX_LENGTH       = 20.0       # longest nfet_01v8 bin
+TABLE_LENGTH     = 8.0        # longest table, scaled as 1/L beyond it
+
+# Long stacks carry more than the L=8 table scaled as 1/L. Factors from
+# simulated operating points at VBN, for 1, 2 and 11 devices in series.
+STACK_FACTOR     = {1: 1.03, 2: 1.13, 11: 1.26}
+
+THRESHOLD_OFFSET = 1e-3       # pair sigma of the transconductor
+AVT_NFET         = 3.356e-3   # V um
+AVT_PFET         = 5.856e-3
+THRESHOLD_LENGTH = 8.0
+THRESHOLD_MIRROR = 8.0
+
+TRIM_STEP        = 2e-3
+TRIM_DEPTH       = 2          # series devices of a trim unit
+TRIM_BITS        = 5
+RESISTOR_WIDTH   = 0.35
+SHEET            = 325.0      # res_high_po body, ohm/sq
+HEAD             = 345.8312   # res_high_po head, ohm um
+MIM_DENSITY      = 2e-15
+MIM_GROWTH       = 0.15
+
+SWITCH           = (0.42, 0.5)
+INVERTER         = (0.42, 0.5)
+
+
+def long_current(table, total_length, depth):
+    """Current of a W=1 stack at VBN, from the longest table scaled as 1/L."""
+    vbn = gmid.gate_voltage(table, "nfet_01v8", UNIT_LENGTH, UNIT_CURRENT)
+    densities = [(p[1], p[0]) for p in table[("nfet_01v8", TABLE_LENGTH)]]
+    density = min(densities, key=lambda pair: abs(pair[1] - vbn))[0]
+    return density * TABLE_LENGTH / total_length * STACK_FACTOR[depth]
+
+
+def resistor_length(resistance, width):
+    """Drawn length of a res_high_po with the kit's width and head terms."""
+    body_width = width - 0.001 - 0.0672 * max(0.69 - width, 0)
+    head = HEAD / (body_width + 0.1558)
+    return (resistance - head) * body_width / SHEET - 0.247
+
+
+def sizes(table):
+    result = {}
+
+    # first stage; the pair is drawn as nfet_01v8_lvt with the same width,
+    # whose weak-inversion slope is close to the table's nfet_01v8
+    branch = FIRST_CURRENT / 2
+    pair = gmid.width_for(table, "nfet_01v8", 4.0, branch, PAIR_GM_ID)
+    mirror = gmid.width_for(table, "pfet_01v8", 4.0, branch, MIRROR_GM_ID)
+    for index in range(round(FIRST_CURRENT / UNIT_CURRENT)):
+        result[f"XCTAIL{index}"] = (UNIT_WIDTH, UNIT_LENGTH)
+    result["XCINA"] = (pair, 4.0)
+    result["XCINB"] = (pair, 4.0)
+    result["XCLD"] = (mirror, 4.0)
+    result["XCLO"] = (mirror, 4.0)
+
+    # second stage, balanced against the first stage's mirror
+    result["XC2P"] = (mirror * SECOND_CURRENT / branch, 4.0)
+    for index in range(round(SECOND_CURRENT / UNIT_CURRENT)):
+        result[f"XC2N{index}"] = (UNIT_WIDTH, UNIT_LENGTH)
+
+    # threshold transconductor, tau = C 2 n Vt / Itail in weak inversion
+    weak_slope = 1 / max(p[2] for p in table[("nfet_01v8", 4.0)])
+    tail = {rate: 2 * weak_slope * THRESHOLD_CAP / (TAU_CHIPS * CHIP[rate]) for rate in CHIP}
+    slow_total = long_current(table, 1.0, SLOW_DEPTH) / tail[0]
+    for index in range(SLOW_DEPTH):
+        result[f"XTSLOW{index}"] = (1.0, slow_total / SLOW_DEPTH)
+
+    # fast tail clipped at the longest bin, so RATE=1 runs a little faster
+    fast_total = min(long_current(table, 1.0, 1) / (tail[1] - tail[0]), MAX_LENGTH)
+    result["XTFAST"] = (1.0, fast_total)
+    result["XTRATE"] = SWITCH
+
+    # transconductor pair and mirror sized for a 1 mV pair sigma
+    pair_area = 2 * (AVT_NFET / THRESHOLD_OFFSET) ** 2
+    mirror_area = 2 * (AVT_PFET / THRESHOLD_OFFSET) ** 2
+    result["XTINP"] = (pair_area / THRESHOLD_LENGTH, THRESHOLD_LENGTH)
+    result["XTINN"] = (pair_area / THRESHOLD_LENGTH, THRESHOLD_LENGTH)
+    result["XTLD"] = (mirror_area / THRESHOLD_MIRROR, THRESHOLD_MIRROR)
+    result["XTLO"] = (mirror_area / THRESHOLD_MIRROR, THRESHOLD_MIRROR)
+    side = math.sqrt(THRESHOLD_CAP / MIM_DENSITY) - MIM_GROWTH
+    result["XCTHR"] = (side, side)
+
+    # trim units, two longest devices in series, and the source resistors
+    # that turn one unit into one step
+    unit_current = long_current(table, TRIM_DEPTH * MAX_LENGTH, TRIM_DEPTH)
+    for bit in range(TRIM_BITS):
+        for unit in range(2 ** bit):
+            for part in "AB"[:TRIM_DEPTH]:
+                result[f"XU{bit}_{unit}{part}"] = (1.0, MAX_LENGTH)
+        result[f"XSW{bit}"] = SWITCH
+    length = resistor_length(TRIM_STEP / unit_current, RESISTOR_WIDTH)
+    result["XRA"] = (RESISTOR_WIDTH, length)
+    result["XRB"] = (RESISTOR_WIDTH, length)
+    result["XSA"] = SWITCH
+    result["XSB"] = SWITCH
+
+    # sign decoder and output inverter
+    for name in ("XSGPP", "XSGPN", "XSGNP", "XSGNN", "XOUTP", "XOUTN"):
+        result[name] = INVERTER
+    return result
+
+
+if __name__ == "__main__":
+    for name, (width, length) in sizes(gmid.load()).items():
+        print(f"{name:8s} W={width:8.3f} L={length:8.3f}")

@@ -1,0 +1,178 @@
+* ---------------------------------------------------------------------------
+* comparator.spice  Trimmed slicer with rate-switched threshold
+* ---------------------------------------------------------------------------
+
+.subckt comparator VDD VSS VOAMP VBN RATE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DIN
+
+* ---------------------------------------------------------------------------
+* Threshold transconductor
+* ---------------------------------------------------------------------------
+
+* slow tail, 0.31 nA, eleven devices in series
+XTSLOW0 TT   VBN   TS1  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTSLOW1 TS1  VBN   TS2  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTSLOW2 TS2  VBN   TS3  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTSLOW3 TS3  VBN   TS4  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTSLOW4 TS4  VBN   TS5  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTSLOW5 TS5  VBN   TS6  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTSLOW6 TS6  VBN   TS7  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTSLOW7 TS7  VBN   TS8  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTSLOW8 TS8  VBN   TS9  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTSLOW9 TS9  VBN   TS10 VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTSLOW10 TS10 VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* fast tail, 2.7 nA more while RATE is high
+XTFAST  TT   VBN   TF   VSS  sky130_fd_pr__nfet_01v8 W=1     L=20     ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTRATE  TF   RATE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42  L=0.5    ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* pair and mirror sized for a 1 mV pair sigma, unity feedback from VTHR
+XTINP   TM   VOAMP TT   VSS  sky130_fd_pr__nfet_01v8 W=2.816 L=8      ad=0.817 as=0.817 pd=6.212  ps=6.212
+XTINN   VTHR VTHR  TT   VSS  sky130_fd_pr__nfet_01v8 W=2.816 L=8      ad=0.817 as=0.817 pd=6.212  ps=6.212
+XTLD    TM   TM    VDD  VDD  sky130_fd_pr__pfet_01v8 W=8.573 L=8      ad=2.486 as=2.486 pd=17.726 ps=17.726
+XTLO    VTHR TM    VDD  VDD  sky130_fd_pr__pfet_01v8 W=8.573 L=8      ad=2.486 as=2.486 pd=17.726 ps=17.726
+
+* 20 pF sets tau near 10 chips at both rates
+XCTHR   VTHR VSS   sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85
+
+* ---------------------------------------------------------------------------
+* First stage
+* ---------------------------------------------------------------------------
+
+* 20 nA tail
+XCTAIL0 TAIL1 VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XCTAIL1 TAIL1 VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* pair at gm/ID 24, output on the VOAMP side. Low-Vt devices keep the
+* source nodes high enough for the trim units, and each sits in its own
+* p-well over deep n-well with body tied to source, so the trim shift is not
+* multiplied by the body-effect factor n.
+XCINA   O1   VOAMP SA   SA   sky130_fd_pr__nfet_01v8_lvt W=2.41  L=4 ad=0.699 as=0.699 pd=5.4    ps=5.4
+XCINB   M1   VTHR  SB   SB   sky130_fd_pr__nfet_01v8_lvt W=2.41  L=4 ad=0.699 as=0.699 pd=5.4    ps=5.4
+
+* Source resistors carry the trim. A current drawn from one source node
+* moves the trip point by exactly that current times 1.35 Mohm, 2 mV a unit,
+* whatever the pair's gm.
+XRA     SA   TAIL1 VSS  sky130_fd_pr__res_high_po W=0.35 L=1409.168
+XRB     SB   TAIL1 VSS  sky130_fd_pr__res_high_po W=0.35 L=1409.168
+
+* mirror at gm/ID 17
+XCLD    M1   M1    VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.963 L=4 ad=0.569 as=0.569 pd=4.506  ps=4.506
+XCLO    O1   M1    VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.963 L=4 ad=0.569 as=0.569 pd=4.506  ps=4.506
+
+* ---------------------------------------------------------------------------
+* Second stage and output
+* ---------------------------------------------------------------------------
+
+* three mirror widths against three VBN units, so a balanced first stage
+* leaves no systematic offset
+XC2P    O2   O1    VDD  VDD  sky130_fd_pr__pfet_01v8 W=5.888 L=4 ad=1.708 as=1.708 pd=12.356 ps=12.356
+XC2N0   O2   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XC2N1   O2   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XC2N2   O2   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* output inverter
+XOUTP   DIN  O2    VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42  L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOUTN   DIN  O2    VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42  L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
+* Trim units
+* ---------------------------------------------------------------------------
+
+* 1.48 nA each from VBN, two devices in series, one pair a unit
+XU0_0A   BIT0   VBN UM0_0   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU0_0B   UM0_0  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XU1_0A   BIT1   VBN UM1_0   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1_0B   UM1_0  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1_1A   BIT1   VBN UM1_1   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1_1B   UM1_1  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XU2_0A   BIT2   VBN UM2_0   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_0B   UM2_0  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_1A   BIT2   VBN UM2_1   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_1B   UM2_1  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_2A   BIT2   VBN UM2_2   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_2B   UM2_2  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_3A   BIT2   VBN UM2_3   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_3B   UM2_3  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XU3_0A   BIT3   VBN UM3_0   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_0B   UM3_0  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_1A   BIT3   VBN UM3_1   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_1B   UM3_1  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_2A   BIT3   VBN UM3_2   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_2B   UM3_2  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_3A   BIT3   VBN UM3_3   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_3B   UM3_3  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_4A   BIT3   VBN UM3_4   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_4B   UM3_4  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_5A   BIT3   VBN UM3_5   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_5B   UM3_5  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_6A   BIT3   VBN UM3_6   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_6B   UM3_6  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_7A   BIT3   VBN UM3_7   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_7B   UM3_7  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XU4_0A   BIT4   VBN UM4_0   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_0B   UM4_0  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_1A   BIT4   VBN UM4_1   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_1B   UM4_1  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_2A   BIT4   VBN UM4_2   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_2B   UM4_2  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_3A   BIT4   VBN UM4_3   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_3B   UM4_3  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_4A   BIT4   VBN UM4_4   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_4B   UM4_4  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_5A   BIT4   VBN UM4_5   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_5B   UM4_5  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_6A   BIT4   VBN UM4_6   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_6B   UM4_6  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_7A   BIT4   VBN UM4_7   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_7B   UM4_7  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_8A   BIT4   VBN UM4_8   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_8B   UM4_8  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_9A   BIT4   VBN UM4_9   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_9B   UM4_9  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_10A  BIT4   VBN UM4_10  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_10B  UM4_10 VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_11A  BIT4   VBN UM4_11  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_11B  UM4_11 VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_12A  BIT4   VBN UM4_12  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_12B  UM4_12 VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_13A  BIT4   VBN UM4_13  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_13B  UM4_13 VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_14A  BIT4   VBN UM4_14  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_14B  UM4_14 VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_15A  BIT4   VBN UM4_15  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_15B  UM4_15 VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* magnitude switches
+XSW0    DAC  TRIM0 BIT0 VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSW1    DAC  TRIM1 BIT1 VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSW2    DAC  TRIM2 BIT2 VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSW3    DAC  TRIM3 BIT3 VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSW4    DAC  TRIM4 BIT4 VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* sign switches, each on its own phase: a positive code draws the sum from
+* SA (DIN toward low), a negative code from SB
+XSA     SA   POS   DAC  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB     SB   NEG   DAC  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* sign decoder
+XSGPP   POS  TRIM5 VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSGPN   POS  TRIM5 VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSGNP   NEG  POS   VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSGNN   NEG  POS   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+
+cw_sa    SA    VSS 1f
+cw_sb    SB    VSS 1f
+cw_vthr  VTHR  VSS 3f
+cw_o1    O1    VSS 1f
+cw_o2    O2    VSS 1f
+cw_dac   DAC   VSS 3f
+
+.ends

@@ -1,0 +1,46 @@
+# ---------------------------------------------------------------------------
+# test_sizing_comparator.py  Sizes in spice/comparator.spice against sizing/comparator.py
+# ---------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import pytest
+
+from sizing import gmid, comparator
+
+NETLIST   = Path(__file__).resolve().parent.parent / "spice" / "comparator.spice"
+TOLERANCE = 0.05
+
+
+def drawn_sizes(text):
+    sizes = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        values = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)", line.lower()))
+        if "w" in values and "l" in values:
+            sizes[words[0].lower()] = (float(values["w"]), float(values["l"]))
+    return sizes
+
+
+@pytest.fixture(scope="module")
+def computed():
+    return {name.lower(): size for name, size in comparator.sizes(gmid.load()).items()}
+
+
+def test_every_sized_instance_is_drawn(computed):
+    drawn = drawn_sizes(NETLIST.read_text())
+    assert set(computed) <= set(drawn)
+
+
+def test_every_drawn_instance_is_sized(computed):
+    drawn = drawn_sizes(NETLIST.read_text())
+    assert set(drawn) <= set(computed)
+
+
+def test_drawn_sizes_follow_the_script(computed):
+    drawn = drawn_sizes(NETLIST.read_text())
+    for name, (width, length) in computed.items():
+        assert drawn[name][0] == pytest.approx(width, rel=TOLERANCE), name
+        assert drawn[name][1] == pytest.approx(length, rel=TOLERANCE), name

@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------------------
+# test_spice.py  Figure parsing of ngspice logs
+# ---------------------------------------------------------------------------
+import pytest
+
+from ratwake import spice
+
+
+def test_figures_parsed_in_order():
+    figures = spice.parse_figures("gain = 20.5\nnoise\nphase = -3e-2\ngain = 21\n")
+    assert figures == {"gain": [20.5, 21.0], "phase": [-0.03]}
+
+
+def test_error_line_voids_run():
+    with pytest.raises(spice.SimulationError):
+        spice.parse_figures("gain = 1\nError: measure gain failed!\n")
+
+
+def test_garbled_figure_ignored_then_missing():
+    figures = spice.parse_figures("gain = 1.2.3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.single(figures, "gain")
+
+
+def test_single_refuses_repeats():
+    with pytest.raises(spice.SimulationError):
+        spice.single({"gain": [1.0, 2.0]}, "gain")
+
+
+def test_header_moves_temperature_and_supply(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp -40\n.param vdd=1.62\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = spice.corner_header(temp=27, vdd=1.8)
+    assert ".temp 27" in text and ".param vdd=1.8" in text and "-40" not in text
+
+
+def test_missing_header_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.corner_header()

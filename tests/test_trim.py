@@ -1,0 +1,186 @@
+# ---------------------------------------------------------------------------
+# test_trim.py  Trim codes, zero-code decision and offset figures
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from ratwake import spice, trim
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# ---------------------------------------------------------------------------
+# Codes
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, sign, magnitude", [
+    (0, 0, 0),
+    (5, 0, 5),
+    (-5, 1, 5),
+    (-1, 1, 1),
+    (16, 0, 16),
+    (31, 0, 31),
+    (-31, 1, 31),
+])
+def test_code_bits(code, sign, magnitude):
+    bits = trim.code_bits(code)
+    assert bits["TRIM5"] == sign
+    assert sum(bits[f"TRIM{bit}"] << bit for bit in range(5)) == magnitude
+    assert set(bits) == {f"TRIM{bit}" for bit in range(6)}
+
+
+def test_zero_is_the_positive_zero():
+    assert trim.code_bits(0) == trim.code_bits(-0)
+    assert trim.code_bits(0)["TRIM5"] == 0
+    negative_zero = [code for code in range(-31, 32)
+                     if trim.code_bits(code)["TRIM5"] == 1 and abs(code) == 0]
+    assert negative_zero == []
+
+
+@pytest.mark.parametrize("code", [32, -32, 100])
+def test_code_out_of_range(code):
+    with pytest.raises(ValueError):
+        trim.code_bits(code)
+
+
+@pytest.mark.parametrize("code", [1.0, "3", None, True])
+def test_code_not_an_integer(code):
+    with pytest.raises(TypeError):
+        trim.code_bits(code)
+
+
+@pytest.mark.parametrize("zero, idle", [(-5, -2), (-2, 1), (-3, 0), (-1, 2), (0, 3), (2, 5), (28, 31)])
+def test_idle_code(zero, idle):
+    assert trim.idle_code(zero) == idle
+
+
+def test_idle_code_crosses_the_sign_bit():
+    assert trim.code_bits(-2)["TRIM5"] == 1
+    assert trim.code_bits(trim.idle_code(-2)) == {"TRIM5": 0, "TRIM4": 0, "TRIM3": 0,
+                                                  "TRIM2": 0, "TRIM1": 0, "TRIM0": 1}
+    assert trim.code_bits(trim.idle_code(-5))["TRIM5"] == 1
+
+
+def test_idle_code_without_room():
+    with pytest.raises(ValueError):
+        trim.idle_code(29)
+
+
+# ---------------------------------------------------------------------------
+# Zero-code decision on canned search logs
+# ---------------------------------------------------------------------------
+
+def test_zero_code_positive():
+    assert trim.zero_code(case("trim_search_zero_plus3.log")) == 3
+
+
+def test_zero_code_negative():
+    zero = trim.zero_code(case("trim_search_zero_minus4.log"))
+    assert zero == -4
+    assert trim.idle_code(zero) == -1
+
+
+def test_zero_code_levels_in_both_orders():
+    rising = {code: 0 if code >= 7 else 1 for code in range(-31, 32)}
+    assert trim.zero_from_levels(rising) == 7
+    falling = {code: 1 if code >= 7 else 0 for code in range(-31, 32)}
+    with pytest.raises(ValueError):
+        trim.zero_from_levels(falling)
+
+
+@pytest.mark.parametrize("name, error", [
+    ("trim_search_all_high.log", ValueError),
+    ("trim_search_not_monotonic.log", ValueError),
+    ("trim_search_truncated.log", spice.SimulationError),
+    ("trim_search_error.log", spice.SimulationError),
+])
+def test_zero_code_refuses_bad_logs(name, error):
+    with pytest.raises(error):
+        trim.zero_code(case(name))
+
+
+def test_zero_code_refuses_an_empty_log():
+    with pytest.raises(spice.SimulationError):
+        trim.zero_code("")
+
+
+def test_search_log_missing(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        trim.read_log(tmp_path, "search")
+
+
+def test_search_deck_sets_every_code():
+    deck = trim.search_deck("* header", "* cells")
+    assert deck.count("reset") == 63
+    assert "XCMP   VDD VSS VOAMP VBN RATE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DIN comparator" in deck
+    assert "alterparam b5=1\nalterparam b4=1\nalterparam b3=1" in deck
+
+
+# ---------------------------------------------------------------------------
+# Offset figures
+# ---------------------------------------------------------------------------
+
+def test_trips_read_from_a_sweep():
+    trips = trim.trips_by_code(case("trim_sweep_five_codes.log"), range(-2, 3))
+    assert trips == {-2: 9.0, -1: 7.0, 0: 5.0, 1: 2.5, 2: 0.5}
+
+
+def test_trips_refuse_missing_codes():
+    with pytest.raises(spice.SimulationError):
+        trim.trips_by_code(case("trim_sweep_five_codes.log"), range(-3, 3))
+
+
+def test_step_error_known_answer():
+    trips = trim.trips_by_code(case("trim_sweep_five_codes.log"), range(-2, 3))
+    assert trim.step_error_pct(trips) == pytest.approx(25.0)
+
+
+def test_step_error_catches_double_and_swapped_steps():
+    double = {code: -4.0 * code for code in range(-3, 4)}
+    swapped = {code: 2.0 * code for code in range(-3, 4)}
+    exact = {code: -2.0 * code for code in range(-3, 4)}
+    assert trim.step_error_pct(double) == pytest.approx(100.0)
+    assert trim.step_error_pct(swapped) == pytest.approx(200.0)
+    assert trim.step_error_pct(exact) == pytest.approx(0.0)
+
+
+def test_step_error_needs_consecutive_codes():
+    with pytest.raises(ValueError):
+        trim.step_error_pct({0: 1.0, 2: -3.0})
+
+
+def test_best_offset_in_both_orders():
+    assert trim.best_offset_mv({2: 0.9, 3: -1.1}) == pytest.approx(0.9)
+    assert trim.best_offset_mv({2: 1.1, 3: -0.9}) == pytest.approx(0.9)
+    with pytest.raises(ValueError):
+        trim.best_offset_mv({})
+
+
+def test_zero_from_trips():
+    trips = {code: 5.0 - 2.0 * code for code in range(-3, 6)}
+    assert trim.zero_from_trips(trips) == 3
+    with pytest.raises(ValueError):
+        trim.zero_from_trips({code: 70.0 - 2.0 * code for code in range(0, 5)})
+
+
+def test_extrapolation_to_zero_rate():
+    fast = {0: 5.0 - 0.2 * 25 ** 0.5}
+    slow = {0: 5.0 - 0.2 * 12.5 ** 0.5}
+    assert trim.extrapolate(fast, slow, 25, 12.5)[0] == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        trim.extrapolate(fast, slow, 12.5, 25)
+    with pytest.raises(ValueError):
+        trim.extrapolate(fast, {1: 0.0}, 25, 12.5)
+
+
+def test_check_zero_agrees_and_refuses():
+    trim.check_zero(3, {2: 1.0, 3: -1.1})
+    with pytest.raises(ValueError):
+        trim.check_zero(3, {2: -1.5, 3: -3.5})
+    with pytest.raises(ValueError):
+        trim.check_zero(3, {2: 3.0, 3: 1.0})
