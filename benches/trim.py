@@ -23,22 +23,24 @@ def main():
     zero = trim.search(header, netlist, folder)
     idle = trim.idle_code(zero)
 
-    # every code's trip point, for the step
-    centres = {code: trim.expected_trip_mv(code, zero)
+    # absolute trip points around the zero code
+    codes = sorted({0, zero - 1, zero, idle})
+    absolute = trim.absolute_trips(header, netlist, folder,
+                                   {code: trim.expected_trip_mv(code, zero) for code in codes},
+                                   "absolute")
+    trim.check_zero(zero, absolute)
+
+    # every code's trip point, centred on the part's own step
+    step = trim.measured_step_mv(absolute, zero - 1, idle)
+    centres = {code: trim.expected_trip_mv(code, zero, step, absolute[zero])
                for code in range(trim.LOWEST, trim.HIGHEST + 1)}
     sweep = trim.offsets(header, netlist, folder, centres, "sweep")
-
-    # absolute trip points around the zero code
-    codes = sorted({0, zero - 1, zero, idle} & set(centres))
-    absolute = trim.absolute_trips(header, netlist, folder,
-                                   {code: centres[code] for code in codes}, "absolute")
-    trim.check_zero(zero, absolute)
 
     # idle code held at the temperature ends
     margins = {}
     for name, temp in (("cold", COLD), ("hot", HOT)):
         held = trim.absolute_trips(spice.corner_header(temp=temp, vdd=TRIM_VDD), netlist, folder,
-                                   {idle: centres[idle]}, name)
+                                   {idle: absolute[idle]}, name)
         margins[name] = -held[idle]
 
     print(f"zero_code = {zero}")

@@ -7,8 +7,10 @@ import subprocess
 from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+STEPPING    = re.compile(r"stepping (failed|completed)", re.I)
 ERROR_LINE  = re.compile(r"(^\s*error\b|\berror:|fatal|failed|could not find|no such file|"
-                         r"timestep too small|singular matrix|aborted|cannot open|not found)", re.I)
+                         r"timestep too small|singular matrix|aborted|cannot open|not found|"
+                         r"transient op)", re.I)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -71,12 +73,22 @@ def run_folder(name):
 def parse_figures(text, allowed_errors=()):
     """Figures printed as 'name = number'; any error line voids the run."""
     figures = {}
+    stepping_failed = None
     for line in text.splitlines():
+        stepping = STEPPING.search(line)
+        if stepping:
+            # One failed convergence aid is followed by the next. An operating
+            # point that no aid completes falls back to a transient op, whose
+            # own line voids the run.
+            stepping_failed = line.strip() if stepping.group(1) == "failed" else None
+            continue
         if ERROR_LINE.search(line) and not any(word in line for word in allowed_errors):
             raise SimulationError(f"ngspice reported: {line.strip()}")
         match = FIGURE_LINE.match(line)
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    if stepping_failed:
+        raise SimulationError(f"operating point not found: {stepping_failed}")
     return figures
 
 
@@ -87,8 +99,8 @@ def run(deck, folder, name, allowed_errors=()):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = result.stdout
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} in {folder / name}.sp")

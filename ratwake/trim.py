@@ -10,6 +10,8 @@ HIGHEST       = 31
 MARGIN_CODES  = 3
 STEP_MV       = 2.0
 SETTLE        = 200e-6
+CODE_TIME     = 20e-6       # code applied after the operating point
+CODE_EDGE     = 1e-6
 RAMP_RATE     = 50.0        # V/s at VOAMP for the code sweep
 SLOW_RATES    = (25.0, 12.5)  # V/s for trip points taken as absolute
 WINDOW_MV     = 6.0         # ramp half-span around the expected trip
@@ -19,11 +21,6 @@ OVERRUN_MV    = 6.0         # further sweep, as the threshold follows VOAMP
 OVERRUN_SLOPE = 0.3
 JUMP          = 10e-6
 BBA_GAIN      = 19.3        # VOAMP over the ladder difference
-
-# At the range ends the gmin steps can give up before source stepping
-# converges. A failed source stepping, which would leave a transient
-# operating point, still voids the run.
-TOLERATED     = ("Dynamic gmin stepping failed", "True gmin stepping failed")
 
 
 # ---------------------------------------------------------------------------
@@ -87,13 +84,23 @@ XCMP   VDD VSS VOAMP VBN RATE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DIN comparator
 CDIN   DIN   VSS   5f
 
 VRATE  RATE  0     0
-VTRIM5 TRIM5 0     {{b5 * vdd}}
-VTRIM4 TRIM4 0     {{b4 * vdd}}
-VTRIM3 TRIM3 0     {{b3 * vdd}}
-VTRIM2 TRIM2 0     {{b2 * vdd}}
-VTRIM1 TRIM1 0     {{b1 * vdd}}
-VTRIM0 TRIM0 0     {{b0 * vdd}}
+{trim_pins()}
 """
+
+
+def trim_pins():
+    """Pins start at the lowest code and move to the code under test.
+
+    The operating point is solved at the lowest code, far from the trip, and
+    the code is applied in the transient. At the zero code the comparator
+    sits on its trip point and the operating point does not converge."""
+    start = code_bits(LOWEST)
+    lines = []
+    for bit in range(5, -1, -1):
+        level = start[f"TRIM{bit}"]
+        lines.append(f"VTRIM{bit} TRIM{bit} 0     PWL(0 {{{level} * vdd}} {CODE_TIME:.6g} "
+                     f"{{{level} * vdd}} {CODE_TIME + CODE_EDGE:.6g} {{b{bit} * vdd}})")
+    return "\n".join(lines)
 
 
 def set_code(code):
@@ -123,7 +130,7 @@ def search_deck(header_text, netlist_text):
 
 def din_by_code(log_text):
     """DIN level (1 high, 0 low) for every code, read from a search log."""
-    figures = spice.parse_figures(log_text, TOLERATED)
+    figures = spice.parse_figures(log_text)
     codes = figures.get("trim_code", [])
     ratios = figures.get("din_ratio", [])
     expected = list(range(LOWEST, HIGHEST + 1))
@@ -166,7 +173,7 @@ def read_log(folder, name):
 
 def search(header_text, netlist_text, folder):
     """Zero code of the part, all codes in one ngspice run."""
-    spice.run(search_deck(header_text, netlist_text), folder, "search", TOLERATED)
+    spice.run(search_deck(header_text, netlist_text), folder, "search")
     return zero_code(read_log(folder, "search"))
 
 
@@ -174,9 +181,21 @@ def search(header_text, netlist_text, folder):
 # Offset at each code
 # ---------------------------------------------------------------------------
 
-def expected_trip_mv(code, zero):
-    """Trip point referred to VOAMP, half a step above the zero code's."""
-    return STEP_MV * (zero - code) - STEP_MV / 2
+def expected_trip_mv(code, zero, step_mv=STEP_MV, zero_trip_mv=None):
+    """Trip point referred to VOAMP, from the zero code's trip and the step."""
+    if zero_trip_mv is None:
+        zero_trip_mv = -step_mv / 2
+    return zero_trip_mv + step_mv * (zero - code)
+
+
+def measured_step_mv(trips, low, high):
+    """Mean step between two measured codes."""
+    if high <= low:
+        raise ValueError("measured step needs two distinct codes in order")
+    step = (trips[low] - trips[high]) / (high - low)
+    if step <= 0:
+        raise ValueError(f"trip points rise with the code ({step:.3f} mV a step)")
+    return step
 
 
 def spans(centre_mv):
@@ -238,7 +257,7 @@ def offset_deck(header_text, netlist_text, centres, rate=RAMP_RATE):
 
 def trips_by_code(log_text, codes):
     """Trip point (mV, referred to VOAMP from idle) of each code in a log."""
-    figures = spice.parse_figures(log_text, TOLERATED)
+    figures = spice.parse_figures(log_text)
     found = [int(code) for code in figures.get("trip_code", [])]
     trips = figures.get("trip_mv", [])
     if found != list(codes) or len(trips) != len(found):
@@ -247,7 +266,7 @@ def trips_by_code(log_text, codes):
 
 
 def offsets(header_text, netlist_text, folder, centres, name="offset", rate=RAMP_RATE):
-    spice.run(offset_deck(header_text, netlist_text, centres, rate), folder, name, TOLERATED)
+    spice.run(offset_deck(header_text, netlist_text, centres, rate), folder, name)
     return trips_by_code(read_log(folder, name), centres)
 
 
@@ -284,15 +303,6 @@ def check_zero(zero, trips, tolerance_mv=0.5):
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-
-def zero_from_trips(trips):
-    """Lowest code whose trip point lies below idle, from measured trips."""
-    order = sorted(trips)
-    below = [code for code in order if trips[code] < 0]
-    if not below:
-        raise ValueError("no code brings the trip point below idle")
-    return below[0]
-
 
 def step_error_pct(trips):
     """Largest deviation of one code's step from 2 mV, in percent."""

@@ -15,6 +15,7 @@ UNIT_LENGTH      = 4.0
 
 FIRST_CURRENT    = 20e-9
 SECOND_CURRENT   = 30e-9
+SECOND_LENGTH    = 1.0        # small gate for the first stage to slew
 PAIR_GM_ID       = 24.0
 MIRROR_GM_ID     = 17.0
 
@@ -78,8 +79,8 @@ def sizes(table):
     result["XCLD"] = (mirror, 4.0)
     result["XCLO"] = (mirror, 4.0)
 
-    # second stage, balanced against the first stage's mirror
-    result["XC2P"] = (mirror * SECOND_CURRENT / branch, 4.0)
+    # second stage, balanced against the first stage's mirror in W/L
+    result["XC2P"] = (mirror * SECOND_CURRENT / branch * SECOND_LENGTH / 4.0, SECOND_LENGTH)
     for index in range(round(SECOND_CURRENT / UNIT_CURRENT)):
         result[f"XC2N{index}"] = (UNIT_WIDTH, UNIT_LENGTH)
 

@@ -63,9 +63,10 @@ XCLO    O1   M1    VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.963 L=4 ad=0.569 as=0.5
 * Second stage and output
 * ---------------------------------------------------------------------------
 
-* three mirror widths against three VBN units, so a balanced first stage
-* leaves no systematic offset
-XC2P    O2   O1    VDD  VDD  sky130_fd_pr__pfet_01v8 W=5.888 L=4 ad=1.708 as=1.708 pd=12.356 ps=12.356
+* three mirror W/L against three VBN units, so a balanced first stage leaves
+* little systematic offset. L=1 keeps the gate that the first stage slews
+* small; at L=4 its 190 fF delayed DIN's rise by 20 us.
+XC2P    O2   O1    VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.472 L=1 ad=0.427 as=0.427 pd=3.524 ps=3.524
 XC2N0   O2   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XC2N1   O2   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XC2N2   O2   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=4 ad=0.29  as=0.29  pd=2.58   ps=2.58

@@ -39,3 +39,22 @@ def test_missing_header_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.corner_header()
+
+
+def test_convergence_aid_that_completes_is_accepted():
+    log = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+           "Note: True gmin stepping completed\npower = 3\n")
+    assert spice.parse_figures(log) == {"power": [3.0]}
+
+
+def test_operating_point_that_no_aid_completes_fails():
+    log = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\npower = 3\n"
+    with pytest.raises(spice.SimulationError):
+        spice.parse_figures(log)
+
+
+def test_transient_operating_point_fails():
+    log = ("Warning: Dynamic gmin stepping failed\nNote: Transient op started\n"
+           "Note: Transient op finished successfully\npower = 3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.parse_figures(log)

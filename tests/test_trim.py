@@ -161,13 +161,6 @@ def test_best_offset_in_both_orders():
         trim.best_offset_mv({})
 
 
-def test_zero_from_trips():
-    trips = {code: 5.0 - 2.0 * code for code in range(-3, 6)}
-    assert trim.zero_from_trips(trips) == 3
-    with pytest.raises(ValueError):
-        trim.zero_from_trips({code: 70.0 - 2.0 * code for code in range(0, 5)})
-
-
 def test_extrapolation_to_zero_rate():
     fast = {0: 5.0 - 0.2 * 25 ** 0.5}
     slow = {0: 5.0 - 0.2 * 12.5 ** 0.5}
@@ -184,3 +177,18 @@ def test_check_zero_agrees_and_refuses():
         trim.check_zero(3, {2: -1.5, 3: -3.5})
     with pytest.raises(ValueError):
         trim.check_zero(3, {2: 3.0, 3: 1.0})
+
+
+def test_expected_trip_follows_the_measured_step():
+    assert trim.expected_trip_mv(3, 3) == pytest.approx(-1.0)
+    assert trim.expected_trip_mv(0, 3) == pytest.approx(5.0)
+    assert trim.expected_trip_mv(0, 3, 2.5, -1.2) == pytest.approx(6.3)
+    assert trim.expected_trip_mv(5, 3, 1.6, -0.4) == pytest.approx(-3.6)
+
+
+def test_measured_step_refuses_a_swapped_sign():
+    assert trim.measured_step_mv({2: 1.0, 6: -7.0}, 2, 6) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        trim.measured_step_mv({2: -1.0, 6: 7.0}, 2, 6)
+    with pytest.raises(ValueError):
+        trim.measured_step_mv({2: 1.0, 6: -7.0}, 6, 2)

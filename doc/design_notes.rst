@@ -1,0 +1,171 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst  Design failures met and their fixes
+.. ---------------------------------------------------------------------------
+
+=====================
+ratwake design notes
+=====================
+
+Each note gives a failure met while building the first transistor cut, its
+cause and its fix. Figures are from schematic simulations at the typical
+corner unless a corner is named.
+
+1. PTAT reference
+=================
+
+1.1 Mirror ratios off by the width bins
+---------------------------------------
+
+A pfet of W=1 mirrored into W=1.5 gave 20.7 nA where 13.1 nA was planned.
+The kit's models change parameters across width bins, so currents do not
+scale with W. Every mirror and core device is now a W=1 L=4 unit, repeated
+as separate instances, and the core runs 10 nA a branch.
+
+1.2 Degeneration resistor sized from n Vt ln K
+----------------------------------------------
+
+The current came out low because the K device's source rises by I R and its
+threshold rises with it. The gate-voltage difference from the gm/ID tables
+is divided by one plus the body-effect slope (0.225, taken from the kit at
+the core's operating point) to size the 7.06 MOhm res_high_po string.
+
+1.3 Start-up at slow ramps
+--------------------------
+
+With the kick device removed, the 10 us ramp never starts the core, and the
+start-up bench's final-current ratio reads 0.0002. The 10 ms ramp starts on
+leakage alone, so that ramp does not show a missing start-up. A dead core
+also reads as settled to its dead value, so the final-current ratio is the
+figure that catches it.
+
+2. Detector
+===========
+
+2.1 Ladder ratio off by the width bins
+--------------------------------------
+
+An nfet of W=32 against one of W=1 gave a conductance ratio of 46 instead of
+32. Each ladder device is now 32 fingers of the W=0.42 replica unit, which
+gives 32.0.
+
+2.2 No rectification with both gates held
+-----------------------------------------
+
+With both devices of a stage gated from VG, the kit's symmetric model gives
+equal and opposite shifts on the two sides of the RF node, so the ladder
+output does not move. One device of each stage now has its gate coupled to
+the RF node and biased to VG through an off pfet, which rectifies about
+v^2/(2 n Vt) a stage.
+
+2.3 Coupled gates pulled down by gmin
+-------------------------------------
+
+An nfet pseudo-resistor on the coupled gates let the simulator's gmin pull
+them toward VSS. Off pfets with gate, source and body at VG keep the gmin
+path at VG.
+
+2.4 Gate drift under a carrier
+------------------------------
+
+The coupled gates and VG drifted 4 to 40 mV/us under a 433 MHz carrier at
+the default reltol of 1e-3. This is a Newton tolerance effect, not the
+circuit. Every deck with a carrier sets reltol to 1e-4, and 1e-5 and 1e-6
+agree with it within 0.1 %.
+
+2.5 Rin above its budget
+------------------------
+
+Rin is 13.8 kOhm against the 10 kOhm budget. In the kit a device at zero
+drain-source voltage conducts 0.76 I/Vt at tt, not I/Vt, where I is its
+saturated twin's current. The ratio falls to 0.52 at ff and moves with
+temperature, which is the main term of the 17 % Rin drift at ff. It follows
+the replica's drain-induced barrier lowering at its 0.56 V drain. Holding
+the replica's drain near the ladder potential would remove it and is left
+for the next revision.
+
+3. Clock recovery
+=================
+
+3.1 Period over supply
+----------------------
+
+A resistor from VDD to an nfet diode left the period at -5 % and +4 % over
+supply, and a pfet diode, resistor and nfet diode in series over-compensated
+it (+17 % at 1.62 V). The ring takes about one pfet VSG from its swing, so
+the bias is now a pfet diode with the resistor to VSS, about 1 % over supply.
+
+3.2 Period trim not monotonic
+-----------------------------
+
+Code 8 gave about the period of code 1. The trim units were pfet diodes of
+binary widths, and in weak inversion a W=0.42 pfet carries 16 times the
+current per um of a W=10.85 one. The trim is now binary res_high_po segments
+at the grounded end of the bias string, shorted by nfet switches, and every
+pfet mirror device is one identical unit.
+
+3.3 Leakage at 85 C
+-------------------
+
+At 1 kb/s and 85 C the period fell 21 % and the idle current rose to 29 nA.
+L=0.15 reset devices leaked into ring nodes that carry about 1 nA. Reset
+devices are now L=2 and the logic L=0.5.
+
+3.4 Glitches at ff, 85 C, 1 kb/s
+--------------------------------
+
+DDIN and then CLK glitched, giving four missed chips. The Miller kick from a
+second stage onto its nA-driven input pushed it back across the threshold.
+The output stages are Schmitt triggers with W=1 feedback devices and a gate
+load on the slow nodes.
+
+3.5 First clock edge late
+-------------------------
+
+After the Schmitt fix, the first rising clock edge comes 0.59 of a period
+after the gate pulse, not 0.5. The period trim search therefore picks the
+code that centres both the first sample and the sample of the second of two
+equal chips, which leaves the trimmed period about 8 % short of the chip at
+27 C.
+
+3.6 Delay element too long
+--------------------------
+
+Two current units gave 0.16 chip of delay. Three units give 0.11 chip.
+
+4. Comparator
+=============
+
+4.1 DIN rise delayed by the second stage's gate
+-----------------------------------------------
+
+In the first whole-receiver run at -45 dBm, DIN rose 20 to 30 us after VOAMP
+crossed the threshold but fell within a few us, so high chips were cut to
+0.67 chip and the clock recovery missed them. The first stage drives the
+second-stage pfet's gate (W=5.9 L=4, about 190 fF) with a few nA at 20 mV
+overdrive. That pfet is now L=1 with the same W/L, which brings both delays
+to 1 to 3.5 us.
+
+5. Logic and simulation
+=======================
+
+5.1 Bridge bit order
+--------------------
+
+The first d_cosim run never raised EN. The ngspice bridge built by vlnggen
+takes the top bit of each vector first, for inputs and outputs alike. The
+deck builder now lists the vector nodes from the top bit down.
+
+5.2 Bridge port width
+---------------------
+
+A 270-bit input vector failed to compile, because the bridge's shim builds
+each bit mask from a plain int and takes no wide port. The wrapper passes 30
+bits, with CW[15:0] only, which serves the 16-bit packets of the
+whole-receiver benches.
+
+5.3 Convergence aids reported as failures
+-----------------------------------------
+
+ngspice prints "Dynamic gmin stepping failed" before trying true gmin
+stepping, which then completes. The log reader accepts a failed aid only
+where a later aid completes.
