@@ -1,4 +1,6 @@
+* ---------------------------------------------------------------------------
 * ptat_start.sp  PTAT start-up from a supply ramp
+* ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
 * Options

@@ -1,4 +1,6 @@
+* ---------------------------------------------------------------------------
 * rin.sp  Detector input resistance at 433 MHz against temperature
+* ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
 * Options

@@ -66,7 +66,7 @@ def main(mode):
     spice.run(receiver.deck(spice.corner_header(), netlist, setting), folder, "receiver")
 
     # wake-ups counted per packet
-    signals = wakes.load_columns(folder / "receiver.txt", ["din", "en", "wu", "clk", "ddin"])
+    signals = wakes.load_columns(folder / "receiver.txt", receiver.WAVEFORMS)
     threshold = spice.corner_vdd() / 2
     wake_edges = wakes.crossings(*signals["wu"], threshold)
     windows = [(p["start"], later["start"]) for p, later in zip(plan, plan[1:])]

@@ -20,6 +20,7 @@ ENVELOPE_EDGE    = 1e-6
 PIN_RESISTANCE   = 1e3
 LOGIC_INPUT_LOAD = "5f"
 INPUT_BITS       = 30
+WAVEFORMS        = ["din", "en", "wu", "clk", "ddin", "xdut.voamp", "xdut.xcomparator.vthr"]
 
 
 @dataclass
@@ -170,9 +171,9 @@ Cwu wu 0 10f
 
 .control
 set num_threads=1
-save din clk ddin en wu v(xdut.voamp)
+save din clk ddin en wu xdut.voamp xdut.xcomparator.vthr
 tran {step:.6g} {setting.stop:.6g} 0 {step:.6g}
-wrdata {waveform} din en wu clk ddin
+wrdata {waveform} {' '.join(WAVEFORMS)}
 .endc
 .end
 """
