@@ -132,10 +132,38 @@ equal chips, which leaves the trimmed period about 8 % short of the chip at
 
 Two current units gave 0.16 chip of delay. Three units give 0.11 chip.
 
-4. Comparator
+4. Baseband amplifier
+=====================
+
+4.1 Operating point lost at a tight reltol
+------------------------------------------
+
+With reltol at 1e-4 every convergence aid failed on the bba bench and the
+run fell back to a transient operating point, with VBN at 0.33 V. The bba
+benches keep the default reltol and set gmin to 1e-15. The log reader now
+voids any run that falls back to a transient operating point.
+
+4.2 Tail current and gain
+-------------------------
+
+A W=6 tail gave 80 nA instead of 60 nA from the narrow-width effect against
+the W=1 reference, so the tail is six W=1 L=4 units. The loop gain is only
+about 6.5, which left the closed-loop gain at 24.1 dB with Cin/Cf of 20.
+Cin/Cf is now 25 for 25.7 dB.
+
+4.3 Bandwidth
+-------------
+
+The first cut reached only 18 to 28 kHz, because the trim resistors' and the
+threshold pair's capacitance sat on VOAMP. The trim resistors moved into the
+comparator pair's sources and Cin and Cf were made smaller, which gives
+43.5 kHz at tt. At ss the bba alone reaches 37.9 kHz, about 4.2 us, which
+uses the whole of the 4 us baseband budget. The rx benches still wake at ss.
+
+5. Comparator
 =============
 
-4.1 DIN rise delayed by the second stage's gate
+5.1 DIN rise delayed by the second stage's gate
 -----------------------------------------------
 
 In the first whole-receiver run at -45 dBm, DIN rose 20 to 30 us after VOAMP
@@ -145,17 +173,61 @@ second-stage pfet's gate (W=5.9 L=4, about 190 fF) with a few nA at 20 mV
 overdrive. That pfet is now L=1 with the same W/L, which brings both delays
 to 1 to 3.5 us.
 
-5. Logic and simulation
+5.2 Trim correction moves with temperature
+------------------------------------------
+
+The trim units are VBN mirrors, so each carries a PTAT current, and the
+correction across the res_high_po source resistors is PTAT too. To show it,
+30 mV of offset was added at one comparator input of the nominal part in a
+scratch copy. The part trimmed at 27 C to code 20 kept 7.9 mV of idle margin
+at 27 C, 3.6 mV at -40 C and 11.5 mV at 85 C. With the offset of the other
+sign (code -9) the hot margin fell to 3.0 mV. The 30 mismatch samples, whose
+offsets are small, keep at least 5.3 mV at both ends. Trim currents derived
+from a temperature-independent voltage across the same resistor type are
+the fix, and are not built yet.
+
+5.3 Threshold time constant short
+---------------------------------
+
+The first threshold transconductor gave 4.1 and 5.9 chips. Stacks of W=0.42
+devices carried 2.3 times the predicted current. The tails are now stacks of
+W=1 devices sized from the L=8 table with stacking factors taken from
+simulated operating points, into 20 pF.
+
+5.4 Trim step and range
+-----------------------
+
+The step first came out at 2.5 to 3.1 mV, because body effect multiplied the
+I R shift by n. Each pair device now sits in its own p-well over deep n-well
+with its body tied to its source. At code 31 the source nodes fell to 48 mV
+and the trim units went into triode, so the pair is low-Vt.
+
+5.5 Trim measurement
+--------------------
+
+Several faults of the measurement itself were met. alterparam with several
+names on one line sets only the first, so each name has its own line. A DIN
+edge at the jump into a sweep window was taken for a trip, so each window
+starts after a dwell. The threshold slews toward VOAMP during a sweep, so
+windows widen with distance from idle. Ramp lag biased trips by about -1 mV
+at 50 V/s, so absolute trips are extrapolated to zero rate from two rates.
+In the first 30-sample run, 14 samples failed, because the operating point
+did not converge at the zero code and because fixed windows missed parts
+whose step was 1.6 or 2.5 mV. The operating point is now solved at code -31
+with the code applied in the transient, and the sweep is centred on each
+part's measured step.
+
+6. Logic and simulation
 =======================
 
-5.1 Bridge bit order
+6.1 Bridge bit order
 --------------------
 
 The first d_cosim run never raised EN. The ngspice bridge built by vlnggen
 takes the top bit of each vector first, for inputs and outputs alike. The
 deck builder now lists the vector nodes from the top bit down.
 
-5.2 Bridge port width
+6.2 Bridge port width
 ---------------------
 
 A 270-bit input vector failed to compile, because the bridge's shim builds
@@ -163,9 +235,10 @@ each bit mask from a plain int and takes no wide port. The wrapper passes 30
 bits, with CW[15:0] only, which serves the 16-bit packets of the
 whole-receiver benches.
 
-5.3 Convergence aids reported as failures
+6.3 Convergence aids reported as failures
 -----------------------------------------
 
 ngspice prints "Dynamic gmin stepping failed" before trying true gmin
 stepping, which then completes. The log reader accepts a failed aid only
-where a later aid completes.
+where a later aid completes, and voids any run that falls back to a
+transient operating point.

@@ -91,8 +91,10 @@ the test or run that covers it. No limit of the specification was eased.
 2. Second reading
 =================
 
-A second reading of the plan found three more cases, again without
-simulation. They are listed below in the same form.
+A second reading of the plan and the specification found three more cases,
+again without simulation. Each was then checked with the shortest
+simulation that shows it, or recorded as a part not built yet. They are
+listed below in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -109,15 +111,22 @@ simulation. They are listed below in the same form.
        part trimmed by 36 mV at 27 C keeps only 28 mV at -40 C and loses its
        6 mV idle margin, so DIN rests high.
      - serious
-     - See the comparator's notes in the design notes.
-     - trim bench, idle margins at -40 C and 85 C with the 27 C code held
+     - Not fixed yet. The trim is still a PTAT current through res_high_po.
+       A part with 30 mV of offset added at the comparator input, trimmed at
+       27 C and held, keeps 7.9 mV of margin at 27 C but 3.6 mV at -40 C,
+       and the drop grows with the trim code. Trim currents from a
+       temperature-independent voltage across res_high_po are the fix to
+       build.
+     - trim bench rows trim_margin_cold and trim_margin_hot (30 samples,
+       met), and the open item in the pending list
    * - 11
      - Trimming again at each corner's supply removes the oscillator's supply
        error, which a part trimmed once at 1.8 V keeps.
      - serious
      - Both trims are found once at 27 C and 1.8 V for the corner's process
-       and passives, then held while supply and temperature move.
-     - rx_typical, rx_corners and cdr benches
+       and passives, then held while supply and temperature move. With the
+       codes held, the cdr rows are met at every corner at both rates.
+     - rx_typical, rx_corners, idle and cdr benches
    * - 12
      - The agreement row compares a 500 kHz conversion that the sensitivity
        runs never use, so an error in the 433 MHz table goes unseen.
