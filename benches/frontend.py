@@ -47,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"frontend bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("frontend", main)

@@ -86,4 +86,4 @@ def main(mode):
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in ("typical", "corners"):
         sys.exit("usage: rx.py typical|corners")
-    main(sys.argv[1])
+    spice.bench_main(f"rx_{sys.argv[1]}", main, sys.argv[1])

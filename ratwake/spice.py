@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -115,3 +116,16 @@ def single(figures, name):
     if len(values) != 1:
         raise SimulationError(f"figure {name} printed {len(values)} times")
     return values[0]
+
+
+# ---------------------------------------------------------------------------
+# Command bench entry
+# ---------------------------------------------------------------------------
+
+def bench_main(name, main, *arguments):
+    """Run a command bench; a failed simulation or measure exits non-zero."""
+    try:
+        main(*arguments)
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -58,3 +58,12 @@ def test_transient_operating_point_fails():
            "Note: Transient op finished successfully\npower = 3\n")
     with pytest.raises(spice.SimulationError):
         spice.parse_figures(log)
+
+
+def test_bench_main_exits_non_zero_on_failure(capsys):
+    def failing():
+        raise spice.SimulationError("no operating point")
+    with pytest.raises(SystemExit) as stop:
+        spice.bench_main("probe", failing)
+    assert stop.value.code == 1
+    assert "probe bench failed: no operating point" in capsys.readouterr().err

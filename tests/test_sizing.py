@@ -1,0 +1,74 @@
+# ---------------------------------------------------------------------------
+# test_sizing.py  Drawn block sizes against the gm/ID sizing scripts
+# ---------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import pytest
+
+from sizing import bba, cdr, comparator, detector, gmid, ptat
+
+SPICE     = Path(__file__).resolve().parent.parent / "spice"
+TOLERANCE = 0.05
+BLOCKS    = {"bba": bba, "cdr": cdr, "comparator": comparator, "detector": detector, "ptat": ptat}
+
+# The cdr's Schmitt output stages and gate loads are drawn at fixed sizes,
+# not sized from the tables.
+FULLY_SIZED = ["bba", "comparator", "detector", "ptat"]
+
+
+def drawn_sizes(text):
+    sizes = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        values = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)", line.lower()))
+        if "w" in values and "l" in values:
+            sizes[words[0].lower()] = (float(values["w"]), float(values["l"]))
+    return sizes
+
+
+@pytest.fixture(scope="module")
+def table():
+    return gmid.load()
+
+
+def computed(table, block):
+    return {name.lower(): size for name, size in BLOCKS[block].sizes(table).items()}
+
+
+def drawn(block):
+    return drawn_sizes((SPICE / f"{block}.spice").read_text())
+
+
+@pytest.mark.parametrize("block", sorted(BLOCKS))
+def test_drawn_sizes_follow_the_script(table, block):
+    netlist = drawn(block)
+    for name, (width, length) in computed(table, block).items():
+        assert name in netlist, f"{name} missing from {block}.spice"
+        assert netlist[name][0] == pytest.approx(width, rel=TOLERANCE), name
+        assert netlist[name][1] == pytest.approx(length, rel=TOLERANCE), name
+
+
+@pytest.mark.parametrize("block", FULLY_SIZED)
+def test_every_drawn_instance_is_sized(table, block):
+    assert set(drawn(block)) <= set(computed(table, block))
+
+
+@pytest.mark.parametrize("block", sorted(BLOCKS))
+def test_no_multiplier_on_any_instance(block):
+    assert not re.search(r"\bm\s*=", (SPICE / f"{block}.spice").read_text(), re.I)
+
+
+def test_ladder_devices_are_32_replica_units():
+    netlist = drawn("detector")
+    unit = netlist["xreplica"]
+    for name in detector.LADDER_DEVICES:
+        assert netlist[name][0] / unit[0] == pytest.approx(32, rel=1e-3), name
+        assert netlist[name][1] == unit[1], name
+
+
+def test_parser_reads_sizes_and_skips_unsized_lines():
+    text = "XM1 d g s b nfet W=2 L=0.5\nXR1 a b res\nC1 a b 1f\n"
+    assert drawn_sizes(text) == {"xm1": (2.0, 0.5)}
