@@ -9,7 +9,7 @@ RTL     := rtl/ratwake_logic_cosim.sv rtl/ratwake_logic.sv
 COSIM   := $(BUILD)/cosim/ratwake_logic.so
 TABLES  := $(BUILD)/gmid/gmid_T27.csv
 
-.PHONY: all tables cosim test rx_typical signoff pending clean
+.PHONY: all tables cosim test rx_typical signoff plots pending clean
 
 all: tables cosim
 
@@ -46,6 +46,10 @@ rx_typical: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Datasheet figures from the last sign-off run; needs matplotlib.
+plots:
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/ratwake/spec
 
 pending:
 	@cat signoff/pending

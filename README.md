@@ -94,7 +94,8 @@ make test
 ```
 
 `make` builds the gm/ID tables from the kit's devices and the logic's d_cosim
-library first. `bash .ci/run` runs what CI runs: the build, the tests, then
+library first. `make plots` redraws the datasheet figures in doc/figures/ from
+the last sign-off run, with matplotlib. `bash .ci/run` runs what CI runs: the build, the tests, then
 `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
 
