@@ -71,7 +71,7 @@ def run_folder(name):
 # Run and parse
 # ---------------------------------------------------------------------------
 
-def parse_figures(text, allowed_errors=()):
+def parse_figures(text):
     """Figures printed as 'name = number'; any error line voids the run."""
     figures = {}
     stepping_failed = None
@@ -83,7 +83,7 @@ def parse_figures(text, allowed_errors=()):
             # own line voids the run.
             stepping_failed = line.strip() if stepping.group(1) == "failed" else None
             continue
-        if ERROR_LINE.search(line) and not any(word in line for word in allowed_errors):
+        if ERROR_LINE.search(line):
             raise SimulationError(f"ngspice reported: {line.strip()}")
         match = FIGURE_LINE.match(line)
         if match:
@@ -93,7 +93,7 @@ def parse_figures(text, allowed_errors=()):
     return figures
 
 
-def run(deck, folder, name, allowed_errors=()):
+def run(deck, folder, name):
     """Run one deck in its own folder and return its figures as lists."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -105,7 +105,7 @@ def run(deck, folder, name, allowed_errors=()):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} in {folder / name}.sp")
-    return parse_figures(log, allowed_errors)
+    return parse_figures(log)
 
 
 def single(figures, name):
