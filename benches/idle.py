@@ -8,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ratwake import cdr, spice, trim  # noqa: E402
 
-ROOT   = Path(__file__).resolve().parent.parent
 RATE   = 0
 SETTLE = 3e-3
 WINDOW = 2e-3
@@ -26,8 +25,7 @@ def deck(header, netlist, trim_bits, ctrim_bits, vdd):
     return f"""* ratwake listening power
 {header}
 {netlist}
-.include {ROOT / 'spice' / 'ratwake.spice'}
-
+{spice.parent_includes()}
 * ---------------------------------------------------------------------------
 * Sources
 * ---------------------------------------------------------------------------

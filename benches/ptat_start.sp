@@ -33,8 +33,10 @@ rantenna rf 0 50
 * DUT
 * ---------------------------------------------------------------------------
 
+.include $ROOT/spice/detector.spice
+
 xptat     vdd 0 vcm vbn vbp irep ptat
-xdetector rf vcm irep vedp vedn 0 detector
+xdetector rf vcm irep vbn vedp vedn 0 detector
 
 * bba input capacitors
 xload_p   vedp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

@@ -188,13 +188,13 @@ def _macro(header_text, netlist_text):
     # 1e-4 removes (1e-5 and 1e-6 agree with it within 0.1 %).
     return f"""{header_text}
 {netlist_text}
-.option reltol=1e-4
+{spice.parent_includes()}.option reltol=1e-4
 
 * supply and bias
 vsupply   vsupply 0 dc {{vdd}}
 rsupply   vsupply vdd 10
 xptat     vdd 0 vcm vbn vbp irep ptat
-xdetector pin vcm irep vedp vedn 0 detector
+xdetector pin vcm irep vbn vedp vedn 0 detector
 
 * bba input capacitors
 xload_p   vedp 0 {LADDER_LOAD}

@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ratwake import packets
+from ratwake import packets, spice
 
 ROOT        = Path(__file__).resolve().parent.parent
 COSIM       = ROOT / "build" / "cosim" / "ratwake_logic.so"
@@ -119,8 +119,7 @@ def deck(header, netlist, setting, waveform="receiver.txt"):
 * The default reltol lets the coupled ladder gates drift under a carrier.
 .option reltol=1e-4
 {netlist}
-.include {ROOT / 'spice' / 'ratwake.spice'}
-{kit_cell(BUFFER)}
+{spice.parent_includes()}{kit_cell(BUFFER)}
 
 * ---------------------------------------------------------------------------
 * Supply and pins

@@ -20,6 +20,10 @@ set ngbehavior=hsa
 """
 
 
+# The detector holds the drawn ladder and the top holds every block.
+PARENTS = ("detector.spice", "ratwake.spice")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -51,6 +55,12 @@ def corner_header(temp=None, vdd=None):
 
 def corner_netlist():
     return Path(environment("SIGNOFF_NETLIST")).read_text()
+
+
+def parent_includes():
+    """The schematic levels above the listed cells, which the netlist leaves out."""
+    spice = Path(__file__).resolve().parent.parent / "spice"
+    return "".join(f".include {spice / name}\n" for name in PARENTS)
 
 
 def corner_vdd():

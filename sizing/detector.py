@@ -1,35 +1,30 @@
 # ---------------------------------------------------------------------------
-# detector.py  Sizes of the detector ladders and replica
+# detector.py  Sizes of the detector's capacitors and gate bias
 # ---------------------------------------------------------------------------
 from sizing import gmid
-from sizing.ptat import MIN_WIDTH, mim_side, res_length
+from sizing.ptat import MIN_WIDTH, NFET_UNIT_GMID, UNIT_CURRENT, UNIT_LENGTH, mim_side, res_length
 
-REPLICA_CURRENT = 10e-9
-DEVICE_LENGTH   = 0.5
-LADDER_RATIO    = 32
-REPLICA_GMID    = 23.42
 PUMP_CAP        = 4e-12
 GATE_CAP        = 100e-15
 FILTER_CAP      = 2e-12
 FILTER_RES      = 100e3
-BIAS_LENGTH     = 1.0
 
-LADDER_DEVICES = ["xp_fix1", "xp_rf1", "xp_fix2", "xp_rf2",
-                  "xn_rf1", "xn_fix1", "xn_rf2", "xn_fix2"]
-PUMPS          = ["xpump_p1", "xpump_p2", "xpump_n1", "xpump_n2",
-                  "xhold_p1", "xhold_p2", "xhold_n1", "xhold_n2"]
-GATES          = ["xgate_p1", "xgate_p2", "xgate_n1", "xgate_n2"]
-BIASES         = ["xbias_p1", "xbias_p2", "xbias_n1", "xbias_n2"]
+# Coupled-gate bias: the reference diode at eight times the W/L of a
+# pseudo-resistor device four times shorter gives a twin current of 1/32 of
+# the reference. The sink is two VBN devices of four units' length in series.
+BIAS_DIODE_WIDTH  = 8 * MIN_WIDTH
+BIAS_DIODE_LENGTH = 1.0
+SINK_LENGTH       = 4 * UNIT_LENGTH
+PSEUDO_LENGTH     = 4.0
+
+PUMPS   = ["xpump_p1", "xpump_p2", "xpump_n1", "xpump_n2",
+           "xhold_p1", "xhold_p2", "xhold_n1", "xhold_n2"]
+GATES   = ["xgate_p1", "xgate_p2", "xgate_n1", "xgate_n2"]
+PSEUDOS = [f"xbias_{gate}{half}" for gate in ("p1", "p2", "n1", "n2") for half in "ab"]
 
 
 def sizes(table):
     sizes = {}
-
-    # replica unit in weak inversion, ladder devices of 32 units each
-    unit = gmid.width_for(table, "nfet_01v8", DEVICE_LENGTH, REPLICA_CURRENT, REPLICA_GMID)
-    sizes["xreplica"] = (unit, DEVICE_LENGTH)
-    for name in LADDER_DEVICES:
-        sizes[name] = (LADDER_RATIO * unit, DEVICE_LENGTH)
 
     # capacitors
     pump = mim_side(PUMP_CAP)
@@ -42,10 +37,16 @@ def sizes(table):
     sizes["xvg_c"] = (filter_side, filter_side)
     sizes["xvcm_c"] = (filter_side, filter_side)
 
-    # VG filter resistor and gate bias pfets
+    # VG filter resistor
     sizes["xvg_r"] = (0.35, res_length(FILTER_RES))
-    for name in BIASES:
-        sizes[name] = (MIN_WIDTH, BIAS_LENGTH)
+
+    # coupled-gate bias
+    nfet_unit = gmid.width_for(table, "nfet_01v8", UNIT_LENGTH, UNIT_CURRENT, NFET_UNIT_GMID)
+    sizes["xgb_d"] = (BIAS_DIODE_WIDTH, BIAS_DIODE_LENGTH)
+    sizes["xgb_s1"] = (nfet_unit, SINK_LENGTH)
+    sizes["xgb_s2"] = (nfet_unit, SINK_LENGTH)
+    for name in PSEUDOS:
+        sizes[name] = (MIN_WIDTH, PSEUDO_LENGTH)
     return sizes
 
 

@@ -11,6 +11,12 @@ RES_WIDTH     = 0.35
 VCM_LENGTH    = 8.0
 MIN_WIDTH     = 0.42
 
+# The pfet mirror is W and L four times a unit's, so its threshold spread is
+# a quarter of a unit's. IREP also feeds the detector's gate-bias sink, which
+# draws 1.84 nA at typical (read from the operating point), so it is wider.
+MIRROR_AREA      = 4
+IREP_WIDTH_RATIO = 1.275
+
 # weak inversion at one unit of current
 NFET_UNIT_GMID = 23.34
 PFET_UNIT_GMID = 16.87
@@ -63,8 +69,11 @@ def sizes(table):
     sizes["xcore_n1"] = (nfet_unit, UNIT_LENGTH)
     for k in range(1, K_RATIO + 1):
         sizes[f"xcore_k{k}"] = (nfet_unit, UNIT_LENGTH)
-    for name in ("xcore_p1", "xcore_p2", "xirep", "xvcm_p"):
-        sizes[name] = (pfet_unit, UNIT_LENGTH)
+    # pfet mirror and its copies at sixteen units' area, for matching
+    mirror = (MIRROR_AREA * pfet_unit, MIRROR_AREA * UNIT_LENGTH)
+    for name in ("xcore_p1", "xcore_p2", "xvcm_p"):
+        sizes[name] = mirror
+    sizes["xirep"] = (mirror[0] * IREP_WIDTH_RATIO, mirror[1])
 
     # degeneration
     segment = core_resistance(table) / RES_SEGMENTS

@@ -2,41 +2,23 @@
 * detector.spice  Differential zero-current ladders with replica gate bias
 * ---------------------------------------------------------------------------
 
-.subckt detector RF VCM IREP VEDP VEDN VSS
+.subckt detector RF VCM IREP VBN VEDP VEDN VSS
 
 * ---------------------------------------------------------------------------
-* Replica and gate bias
+* Drawn core
 * ---------------------------------------------------------------------------
 
-* one unit, source at VCM and body at VSS like every ladder device
-xreplica  IREP IREP VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xladder   VCM VG IREP p_rf1 p_g1 p_dc1 p_rf2 p_g2 VEDP
++         n_rf1 n_g1 n_dc1 n_rf2 n_g2 VEDN VSS ladder
 
-* VG filter, about 20 kHz with the replica's 1/gm
+* ---------------------------------------------------------------------------
+* VG filter
+* ---------------------------------------------------------------------------
+
+* about 20 kHz with the replica's 1/gm
 xvg_r     IREP VG  VSS sky130_fd_pr__res_high_po w=0.35 l=99.4
 xvg_c     VG   VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xvcm_c    VCM  VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-
-* ---------------------------------------------------------------------------
-* Rising ladder, VEDP
-* ---------------------------------------------------------------------------
-
-* Each stage pairs a device with its gate held at VG and one whose gate
-* follows RF through a MIM cap. Two gate-held devices alone rectify nothing
-* in the kit's symmetric model, since the two shifts cancel.
-xp_fix1   VCM  VG     p_rf1 VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 nf=32 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xp_rf1    p_rf1 p_g1  p_dc1 VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 nf=32 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xp_fix2   p_dc1 VG    p_rf2 VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 nf=32 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xp_rf2    p_rf2 p_g2  VEDP  VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 nf=32 ad=3.898 as=3.898 pd=27.46 ps=27.46
-
-* ---------------------------------------------------------------------------
-* Falling ladder, VEDN
-* ---------------------------------------------------------------------------
-
-* same stages with the two devices swapped
-xn_rf1    VCM  n_g1   n_rf1 VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 nf=32 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xn_fix1   n_rf1 VG    n_dc1 VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 nf=32 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xn_rf2    n_dc1 n_g2  n_rf2 VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 nf=32 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xn_fix2   n_rf2 VG    VEDN  VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 nf=32 ad=3.898 as=3.898 pd=27.46 ps=27.46
 
 * ---------------------------------------------------------------------------
 * Pump capacitors, 4 pF a node
@@ -61,12 +43,33 @@ xgate_p2  RF    p_g2  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xgate_n1  RF    n_g1  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xgate_n2  RF    n_g2  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* Off pfets with gate, source and body at VG bias the coupled gates. Their
-* junctions then see VG, so the solver's gmin cannot pull the gates away.
-xbias_p1  p_g1  VG VG VG sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbias_p2  p_g2  VG VG VG sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbias_n1  n_g1  VG VG VG sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbias_n2  n_g2  VG VG VG sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ---------------------------------------------------------------------------
+* Coupled-gate bias
+* ---------------------------------------------------------------------------
+
+* Each coupled gate returns to VG through two subthreshold pfets whose gate
+* sits one reference Vsg below IREP. Their twin current is 1/32 of the
+* reference's 1.8 nA, so each path is near 1 GOhm at every corner and
+* temperature: about 150 us with the gate cap, far above gmin and far below
+* the 20 ms that a strong burst may leave before the next packet.
+
+* reference diode at eight times a pseudo device's W and a quarter its L
+xgb_d     VPB   VPB   IREP  IREP sky130_fd_pr__pfet_01v8 w=3.36 l=1 ad=0.974 as=0.974 pd=7.3 ps=7.3
+
+* reference sink from VBN; the PTAT block's IREP copy is widened by the same
+* current, so the replica keeps its 10 nA
+xgb_s1    VPB   VBN   gbs   VSS  sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgb_s2    gbs   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pseudo-resistors, two devices in series a gate
+xbias_p1a p_g1  VPB   gm_p1 VG   sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbias_p1b gm_p1 VPB   VG    VG   sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbias_p2a p_g2  VPB   gm_p2 VG   sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbias_p2b gm_p2 VPB   VG    VG   sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbias_n1a n_g1  VPB   gm_n1 VG   sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbias_n1b gm_n1 VPB   VG    VG   sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbias_n2a n_g2  VPB   gm_n2 VG   sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbias_n2b gm_n2 VPB   VG    VG   sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Wire and plate loads

@@ -21,9 +21,10 @@ xcore_k6  VBP   VBN nsrc  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 xcore_k7  VBP   VBN nsrc  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcore_k8  VBP   VBN nsrc  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pfet mirror, unit pfets so that VBP serves the chip directly
-xcore_p1  VBN   VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcore_p2  VBP   VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet mirror at sixteen units' area, W and L four times a unit's, for a
+* quarter of a unit's threshold spread
+xcore_p1  VBN   VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcore_p2  VBP   VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------------------
 * Degeneration, 7.06 MOhm of res_high_po in ten segments
@@ -46,11 +47,11 @@ xres10    nres9 VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=707.3
 * Outputs
 * ---------------------------------------------------------------------------
 
-* replica current, one unit
-xirep     IREP  VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica current and the detector's gate-bias sink, 11.8 nA
+xirep     IREP  VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=5.1 l=16 ad=1.479 as=1.479 pd=10.78 ps=10.78
 
-* VCM, one unit into a long diode that also sinks the replica current
-xvcm_p    VCM   VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VCM, one mirror copy into a long diode that also sinks the replica current
+xvcm_p    VCM   VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvcm_n    VCM   VCM VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------

@@ -15,7 +15,7 @@ xptat       VDD VSS VCM VBN VBP IREP ptat
 * Signal path
 * ---------------------------------------------------------------------------
 
-xdetector   RF VCM IREP VEDP VEDN VSS detector
+xdetector   RF VCM IREP VBN VEDP VEDN VSS detector
 xbba        VDD VSS VEDP VEDN VCM VBN VOAMP bba
 xcomparator VDD VSS VOAMP VBN RATE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DIN comparator
 

@@ -6,15 +6,16 @@ from pathlib import Path
 
 import pytest
 
-from sizing import bba, cdr, comparator, detector, gmid, ptat
+from sizing import bba, cdr, comparator, detector, gmid, ladder, ptat
 
 SPICE     = Path(__file__).resolve().parent.parent / "spice"
 TOLERANCE = 0.05
-BLOCKS    = {"bba": bba, "cdr": cdr, "comparator": comparator, "detector": detector, "ptat": ptat}
+BLOCKS    = {"bba": bba, "cdr": cdr, "comparator": comparator, "detector": detector,
+             "ladder": ladder, "ptat": ptat}
 
 # The cdr's Schmitt output stages and gate loads are drawn at fixed sizes,
 # not sized from the tables.
-FULLY_SIZED = ["bba", "comparator", "detector", "ptat"]
+FULLY_SIZED = ["bba", "comparator", "detector", "ladder", "ptat"]
 
 
 def drawn_sizes(text):
@@ -62,11 +63,18 @@ def test_no_multiplier_on_any_instance(block):
 
 
 def test_ladder_devices_are_32_replica_units():
-    netlist = drawn("detector")
-    unit = netlist["xreplica"]
-    for name in detector.LADDER_DEVICES:
+    netlist = drawn("ladder")
+    unit = netlist["xrep_00"]
+    for name in ladder.LADDER_DEVICES:
         assert netlist[name][0] / unit[0] == pytest.approx(32, rel=1e-3), name
         assert netlist[name][1] == unit[1], name
+
+
+def test_replica_units_match_each_other():
+    netlist = drawn("ladder")
+    units = {netlist[name] for name in ladder.replica_units()}
+    assert len(units) == 1
+    assert len(ladder.replica_units()) == ladder.REPLICA_DEPTH ** 2
 
 
 def test_parser_reads_sizes_and_skips_unsized_lines():
