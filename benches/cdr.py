@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ratwake import cdr, spice  # noqa: E402
+from ratwake import cdr, packets, spice  # noqa: E402
 
 SEED        = 433
 JITTER      = 0.02             # each edge uniform within this fraction of the chip
@@ -113,7 +113,7 @@ def main():
     if rate not in (0, 1):
         raise ValueError(f"SIGNOFF_RATE {rate} is neither 0 nor 1")
     rate = int(rate)
-    chip = cdr.CHIP[rate]
+    chip = packets.CHIP_PERIOD[rate]
     netlist = spice.corner_netlist()
     code = cdr.search(spice.corner_header(temp=27, vdd=1.8), netlist,
                       spice.run_folder("ctrim"), rate)

@@ -61,16 +61,16 @@ CDIN  DIN VSS 5f
 .control
 set num_threads=1
 
-* 1 kb/s, chip 500 us
+* 1 kb/s, 2000 chips a second
 tran 10u 30m
 meas tran vthr_start find v(XCMP.VTHR) at=190u
 meas tran vthr_end   find v(XCMP.VTHR) at=29.9m
 let vthr_63 = vthr_start + 0.632 * (vthr_end - vthr_start)
 meas tran t63_rate0 when v(XCMP.VTHR)=vthr_63 rise=1
-let tau_chips_rate0 = (t63_rate0 - 200u) / 500u
+let tau_chips_rate0 = (t63_rate0 - 200u) * 2000
 print tau_chips_rate0
 
-* 8.192 kb/s, chip 61.04 us
+* 8.192 kb/s, 16384 chips a second
 alterparam rate = 1
 reset
 tran 2u 4m
@@ -78,7 +78,7 @@ meas tran vthr_start find v(XCMP.VTHR) at=190u
 meas tran vthr_end   find v(XCMP.VTHR) at=3.99m
 let vthr_63 = vthr_start + 0.632 * (vthr_end - vthr_start)
 meas tran t63_rate1 when v(XCMP.VTHR)=vthr_63 rise=1
-let tau_chips_rate1 = (t63_rate1 - 200u) / 61.04u
+let tau_chips_rate1 = (t63_rate1 - 200u) * 16384
 print tau_chips_rate1
 .endc
 

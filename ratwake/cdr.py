@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from ratwake import spice
+from ratwake.packets import CHIP_PERIOD
 
-CHIP           = {0: 500e-6, 1: 61.04e-6}
 TRIM_BITS      = 4
 CODES          = range(2**TRIM_BITS)
 WINDOW         = (0.25, 0.75)
@@ -42,7 +42,7 @@ def header_vdd(header_text):
 
 
 def search_deck(header_text, netlist_text, rate, vdd):
-    chip = CHIP[rate]
+    chip = CHIP_PERIOD[rate]
     stop = RELEASE + (PERIODS + 1) * SLOWEST * chip
     step = chip / 400
     runs = []
@@ -116,7 +116,7 @@ def search(header_text, netlist_text, folder, rate):
         firsts[code] = (rising[0] - RELEASE) / periods[code]
     (folder / "periods.txt").write_text(
         "".join(f"{code} {periods[code]:.6e} {firsts[code]:.4f}\n" for code in CODES))
-    return best_code(periods, firsts, CHIP[rate])
+    return best_code(periods, firsts, CHIP_PERIOD[rate])
 
 
 def sample_phases(period, first, chip):

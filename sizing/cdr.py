@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # cdr.py  Gated-oscillator bias, ring and trim sizes
 # ---------------------------------------------------------------------------
+from ratwake.packets import CHIP_PERIOD as CHIP
 from sizing import gmid
 
 # ---------------------------------------------------------------------------
@@ -8,7 +9,6 @@ from sizing import gmid
 # ---------------------------------------------------------------------------
 
 VDD              = 1.8
-CHIP             = {0: 500e-6, 1: 61.04e-6}
 BIAS_CURRENT     = 7.5e-9     # resistor current at RATE low
 DIODE_UNITS      = 7          # each ring stage mirrors one unit
 TIMING_LENGTH    = 8.0

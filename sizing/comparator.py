@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 
+from ratwake.packets import CHIP_PERIOD as CHIP
 from sizing import gmid
 
 # ---------------------------------------------------------------------------
@@ -19,7 +20,6 @@ SECOND_LENGTH    = 1.0        # small gate for the first stage to slew
 PAIR_GM_ID       = 24.0
 MIRROR_GM_ID     = 17.0
 
-CHIP             = {0: 500e-6, 1: 61.04e-6}
 TAU_CHIPS        = 10.0       # centre of the 6 to 16 chip window
 THRESHOLD_CAP    = 20e-12
 SLOW_DEPTH       = 11         # series devices of the slow tail
