@@ -8,10 +8,11 @@ CONFIG  := signoff/ratwake.toml
 RTL     := rtl/ratwake_logic_cosim.sv rtl/ratwake_logic.sv
 COSIM   := $(BUILD)/cosim/ratwake_logic.so
 TABLES  := $(BUILD)/gmid/gmid_T27.csv
+LAYOUT  := $(BUILD)/layout/ladder.gds
 
-.PHONY: all tables cosim test rx_typical signoff plots pending clean
+.PHONY: all tables cosim layout test rx_typical signoff plots layout_plot pending clean
 
-all: tables cosim
+all: tables cosim layout
 
 # ---------------------------------------------------------------------------
 # Build
@@ -34,6 +35,11 @@ $(COSIM): $(RTL)
 	test -f $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
 
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ladder.py
+	$(PYTHON) layout/ladder.py $@
+
 # ---------------------------------------------------------------------------
 # Tests and benches
 # ---------------------------------------------------------------------------
@@ -50,6 +56,10 @@ signoff: all
 # Datasheet figures from the last sign-off run; needs matplotlib.
 plots:
 	$(PYTHON) doc/plots.py $(BUILD)/signoff/ratwake/spec
+
+# Layout picture for the datasheet; needs the klayout module.
+layout_plot: $(LAYOUT)
+	$(PYTHON) layout/plot.py $(LAYOUT) doc/figures/ladder.png
 
 pending:
 	@cat signoff/pending
