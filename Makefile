@@ -9,10 +9,11 @@ RTL     := rtl/ratwake_logic_cosim.sv rtl/ratwake_logic.sv
 COSIM   := $(BUILD)/cosim/ratwake_logic.so
 TABLES  := $(BUILD)/gmid/gmid_T27.csv
 LAYOUT  := $(BUILD)/layout/ladder.gds
+MERGED  := $(BUILD)/extracted/ladder_merged.spice
 
-.PHONY: all tables cosim layout test rx_typical signoff plots layout_plot pending clean
+.PHONY: all tables cosim layout extracted test rx_typical signoff plots layout_plot pending clean
 
-all: tables cosim layout
+all: tables cosim layout extracted
 
 # ---------------------------------------------------------------------------
 # Build
@@ -39,6 +40,14 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/ladder.py
 	$(PYTHON) layout/ladder.py $@
+
+extracted: $(MERGED)
+
+# Magic's netlist of the drawn core, with parallel fingers merged for the
+# macro's transients.
+$(MERGED): $(LAYOUT) spice/ladder.spice layout/fingers.py
+	signoff extract signoff/ladder.toml ladder
+	$(PYTHON) layout/fingers.py $(BUILD)/extracted/ladder.spice $@
 
 # ---------------------------------------------------------------------------
 # Tests and benches

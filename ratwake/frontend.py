@@ -34,7 +34,9 @@ CARRIER_STEP      = 0.08e-9
 CARRIER_WINDOW    = 1e-6
 AMPLITUDE_STOP    = 3e-6
 LADDER_STOP       = 16e-6
-SUBSTITUTE_STOP   = 40e-6
+# The ladders' RC line has a tail of several time constants, so the 500 kHz
+# run lasts long enough for its last two windows to agree.
+SUBSTITUTE_STOP   = 80e-6
 SUBSTITUTE_STEP   = 20e-9
 SUBSTITUTE_WINDOW = 10e-6
 SETTLED_CHANGE    = 0.05

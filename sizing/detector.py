@@ -9,13 +9,12 @@ GATE_CAP        = 100e-15
 FILTER_CAP      = 2e-12
 FILTER_RES      = 100e3
 
-# Coupled-gate bias: the reference diode at eight times the W/L of a
-# pseudo-resistor device four times shorter gives a twin current of 1/32 of
-# the reference. The sink is two VBN devices of four units' length in series.
-BIAS_DIODE_WIDTH  = 8 * MIN_WIDTH
-BIAS_DIODE_LENGTH = 1.0
-SINK_LENGTH       = 4 * UNIT_LENGTH
-PSEUDO_LENGTH     = 4.0
+# Coupled-gate bias: the pseudo-resistor devices are the reference diode's
+# twins, so each carries the reference current's conductance. The sink is
+# two VBN devices of four units' length in series.
+BIAS_WIDTH      = 2 * MIN_WIDTH
+BIAS_LENGTH     = 1.0
+SINK_LENGTH     = 4 * UNIT_LENGTH
 
 PUMPS   = ["xpump_p1", "xpump_p2", "xpump_n1", "xpump_n2",
            "xhold_p1", "xhold_p2", "xhold_n1", "xhold_n2"]
@@ -42,11 +41,11 @@ def sizes(table):
 
     # coupled-gate bias
     nfet_unit = gmid.width_for(table, "nfet_01v8", UNIT_LENGTH, UNIT_CURRENT, NFET_UNIT_GMID)
-    sizes["xgb_d"] = (BIAS_DIODE_WIDTH, BIAS_DIODE_LENGTH)
+    sizes["xgb_d"] = (BIAS_WIDTH, BIAS_LENGTH)
     sizes["xgb_s1"] = (nfet_unit, SINK_LENGTH)
     sizes["xgb_s2"] = (nfet_unit, SINK_LENGTH)
     for name in PSEUDOS:
-        sizes[name] = (MIN_WIDTH, PSEUDO_LENGTH)
+        sizes[name] = (BIAS_WIDTH, BIAS_LENGTH)
     return sizes
 
 
