@@ -36,7 +36,7 @@ TEXT   = {MET1: (68, 5), MET3: (70, 5)}
 # unit device
 LENGTH       = 0.50
 WIDTH        = 0.42
-SD           = 0.36     # contacted source or drain between two gates
+SD           = 0.28     # contacted source or drain, licon.11 to both gates
 PITCH        = LENGTH + SD
 
 # heights in a row
@@ -48,16 +48,19 @@ HEAD_TRACK   = 0.62     # last south track to the south gate contacts
 HEAD_DIFF    = 0.28     # gate contact centre to diffusion, licon.14
 HEAD_END     = 0.135    # gate contact centre to the poly's end
 OVERHANG     = 0.13     # poly beyond the diffusion, poly.8
-ROW_MARGIN   = 0.50     # last north track to the next row's tap
 
 # cuts and their landings
 CONTACT      = 0.17
 VIA          = 0.15
 VIA2_SIZE    = 0.20
 LANDING      = 0.17     # met1 beyond a cut's centre, for m1.6 on a bare stack
-STRAP        = 0.26     # met1 column width
+STRAP        = 0.23     # met1 column width, m1.4 about the mcon
+VIA_PAD      = 0.26     # met1 width under a via1, via.4a
 TRUNK        = 0.34     # met3 trunk width
 TRUNK_PITCH  = 3.00
+BUNDLE_PITCH = 0.64     # RF trunks side by side, m3.2
+RF_CENTRE    = -12.0    # RF and DC trunk groups from the array's centre
+DC_CENTRE    = 3.0
 IMPLANT      = 0.125    # nsdm and psdm beyond their diffusion
 NPC_HALF     = 0.185    # poly-contact cut about a gate contact row
 DUMMY_GAP    = 0.40     # diffusion break before the dummies
@@ -87,26 +90,35 @@ SEGMENTS = {"P": P_SEGMENT, "N": N_SEGMENT, "R": R_PAIR}
 # ---------------------------------------------------------------------------
 
 # Rows P, N, replica, N, P share one centre, so each device and the replica
-# see the same linear gradient. Each ladder keeps to its own rows because
-# every fF on its RF nets adds to the pin capacitance.
+# see the same linear gradient.
 #
-# The RF nets leave a row northward and the DC nets southward, so above the
-# contacts no DC column runs beside an RF one. The first two RF tracks lie
-# over the source and drain contacts and over the gate contacts, with the
-# vias stacked on them, which keeps the rows short.
+# The RF nets leave a row northward and the DC nets southward. The second and
+# fifth rows are mirrored, so each P row's RF tracks face an N row's across
+# one track pitch with no tap between: every fF from an RF net to VSS or a DC
+# net adds to the pin capacitance, while the two bundles shield each other's
+# fringe. No RF track runs over the source and drain contacts, whose DC
+# landings it would load.
+#
+# The coupled gates take the bundle's edges, where a fF costs the pin about
+# two thirds of one on a pump node.
 
 # segments, south (DC) tracks, north (RF) tracks
 P_ROW = ("PPPPPPPP", ["VG", "VCM", "P_DC1", "VEDP"],
-         ["P_RF1", "P_G1", "P_RF2", "P_G2"])
+         ["P_G1", "P_RF1", "P_RF2", "P_G2"])
 N_ROW = ("NNNNNNNN", ["VG", "VCM", "N_DC1", "VEDN"],
-         ["N_RF1", "N_G1", "N_RF2", "N_G2"])
+         ["N_G1", "N_RF1", "N_RF2", "N_G2"])
 R_ROW = ("RRR", ["IREP", "VCM"], [])
 
-ROWS = [P_ROW, N_ROW, R_ROW, N_ROW, P_ROW]
+# rows from the south, and whether each is mirrored
+ROWS = [(P_ROW, False), (N_ROW, True), (R_ROW, False), (N_ROW, False),
+        (P_ROW, True)]
 
-# met3 trunks, left to right
-NETS = ["P_RF1", "P_G1", "P_RF2", "P_G2", "VG", "VCM", "IREP", "P_DC1",
-        "VEDP", "N_DC1", "VEDN", "N_RF1", "N_G1", "N_RF2", "N_G2"]
+# met3 trunks, left to right: the RF ones side by side, each shielding its
+# neighbours' fringe to the substrate
+RF_TRUNKS = ["N_RF1", "N_G1", "P_RF1", "P_G1", "P_RF2", "P_G2", "N_RF2",
+             "N_G2"]
+DC_TRUNKS = ["VG", "VCM", "IREP", "P_DC1", "VEDP", "N_DC1", "VEDN"]
+NETS      = RF_TRUNKS + DC_TRUNKS
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
@@ -138,7 +150,16 @@ def strap(cell, x, y0, y1):
 def to_track(cell, x, y, track, reach):
     """A met1 column from a contact to its net's track, noted in reach."""
     strap(cell, x, y, track)
+    box(cell, MET1, x - VIA_PAD / 2, track - LANDING,
+        x + VIA_PAD / 2, track + LANDING)
     square(cell, VIA1, x, track, VIA)
+
+    # Bridge to a column half a pitch away on the same track: the two via
+    # pads would leave less than the m1.2 space between them.
+    for other in reach[1:]:
+        if abs(abs(other - x) - PITCH / 2) < 1e-6:
+            box(cell, MET1, min(other, x), track - LANDING,
+                max(other, x), track + LANDING)
     reach.append(x)
 
 
@@ -213,20 +234,21 @@ def draw_tap(cell, base, left, right):
         square(cell, MCON, start + index * PITCH, mid, CONTACT)
 
 
-def draw_row(cell, base, row, left, right):
-    """Tap, south tracks, devices and north tracks; returns the tracks."""
+def draw_row(cell, base, row, left, right, flip, tap):
+    """Tap, south tracks, devices and north tracks, upside down if flip;
+    returns the tracks and the row's height."""
     segments, south, north = row
-    draw_tap(cell, base, left, right)
+    scratch = gdstk.Cell("row")
+    if tap:
+        draw_tap(scratch, 0.0, left, right)
 
     # levels
-    south_y = [base + FIRST_TRACK + i * TRACK_PITCH for i in range(len(south))]
+    south_y = [FIRST_TRACK + i * TRACK_PITCH for i in range(len(south))]
     south_head = south_y[-1] + HEAD_TRACK
     diff_y = (south_head + HEAD_DIFF, south_head + HEAD_DIFF + WIDTH)
-    diff_mid = (diff_y[0] + diff_y[1]) / 2
     north_head = diff_y[1] + HEAD_DIFF
-    north_y = [diff_mid, north_head] + [north_head + i * TRACK_PITCH
-                                        for i in range(1, len(north) - 1)]
-    level = (base, south_head, diff_y, north_head, north)
+    north_y = [north_head + i * TRACK_PITCH for i in range(len(north))]
+    level = (0.0, south_head, diff_y, north_head, north)
     tracks = {net: (y, [trunk_x(net)])
               for net, y in zip(south + north, south_y + north_y)}
 
@@ -235,23 +257,37 @@ def draw_row(cell, base, row, left, right):
     width = len(gates) * PITCH + SD
     x0 = (left + right - width) / 2
     count = round((x0 - DUMMY_GAP - left - SD) / PITCH)
-    strip(cell, level, x0, gates, nodes, tracks)
-    strip(cell, level, left, *dummies(count), tracks)
-    strip(cell, level, x0 + width + DUMMY_GAP, *dummies(count), tracks)
+    strip(scratch, level, x0, gates, nodes, tracks)
+    strip(scratch, level, left, *dummies(count), tracks)
+    strip(scratch, level, x0 + width + DUMMY_GAP, *dummies(count), tracks)
 
     # implant and poly-contact cuts
-    box(cell, NSDM, left - IMPLANT, diff_y[0] - IMPLANT,
+    box(scratch, NSDM, left - IMPLANT, diff_y[0] - IMPLANT,
         right + IMPLANT, diff_y[1] + IMPLANT)
     for head in (south_head, north_head) if north else (south_head,):
-        box(cell, NPC, left, head - NPC_HALF, right, head + NPC_HALF)
+        box(scratch, NPC, left, head - NPC_HALF, right, head + NPC_HALF)
 
     # tracks, each as long as its columns and trunk need
     for y, reach in tracks.values():
-        box(cell, MET2, min(reach) - 0.2, y - TRACK_WIDTH / 2,
+        box(scratch, MET2, min(reach) - 0.2, y - TRACK_WIDTH / 2,
             max(reach) + 0.2, y + TRACK_WIDTH / 2)
 
-    top = north_y[-1] + ROW_MARGIN if north else diff_y[1] + 0.8
-    return tracks, top
+    # Give a row without RF tracks as much room above its diffusion as below
+    # it, which keeps the replica on the ladders' common centre.
+    if north:
+        height = north_y[-1] + TRACK_PITCH / 2
+    else:
+        height = diff_y[1] + diff_y[0] - TAP_Y[1]
+
+    # placement
+    for polygon in scratch.polygons:
+        if flip:
+            polygon.mirror((0, height / 2), (1, height / 2))
+        polygon.translate(0, base)
+        cell.add(polygon)
+    place = (lambda y: base + height - y) if flip else (lambda y: base + y)
+    placed = {net: (place(y), reach) for net, (y, reach) in tracks.items()}
+    return placed, height
 
 
 # ---------------------------------------------------------------------------
@@ -260,7 +296,11 @@ def draw_row(cell, base, row, left, right):
 
 
 def trunk_x(net):
-    return CENTRE + (NETS.index(net) - (len(NETS) - 1) / 2) * TRUNK_PITCH
+    if net in RF_TRUNKS:
+        group, pitch, centre = RF_TRUNKS, BUNDLE_PITCH, RF_CENTRE
+    else:
+        group, pitch, centre = DC_TRUNKS, TRUNK_PITCH, DC_CENTRE
+    return CENTRE + centre + (group.index(net) - (len(group) - 1) / 2) * pitch
 
 
 def draw_trunks(cell, rows):
@@ -279,7 +319,7 @@ def draw_trunks(cell, rows):
 def draw_rails(cell, left, right, top):
     """VSS columns at both sides join the tap rows."""
     for x in (left - 0.3 - RAIL, right + 0.3):
-        box(cell, MET1, x, TAP_Y[0], x + RAIL, top + TAP_Y[1])
+        box(cell, MET1, x, TAP_Y[0], x + RAIL, top)
     label(cell, MET1, "VSS", left - 0.3 - RAIL / 2, top / 2)
 
 
@@ -287,7 +327,7 @@ def draw_rails(cell, left, right, top):
 # Top
 # ---------------------------------------------------------------------------
 
-WIDEST = max(len(sequence(row[0])[0]) for row in ROWS)
+WIDEST = max(len(sequence(row[0])[0]) for row, _ in ROWS)
 RIGHT  = WIDEST * PITCH + SD + 2 * (DUMMY_GAP + DUMMIES * PITCH + SD)
 CENTRE = RIGHT / 2
 
@@ -296,13 +336,16 @@ def build():
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("ladder")
 
-    base, rows = 0.0, []
-    for row in ROWS:
-        tracks, base = draw_row(cell, base, row, 0.0, RIGHT)
+    # A mirrored row ends on its tap, which the next row shares.
+    base, rows, shared = 0.0, [], False
+    for row, flip in ROWS:
+        tracks, height = draw_row(cell, base, row, 0.0, RIGHT, flip,
+                                  not shared)
         rows.append(tracks)
-    draw_tap(cell, base, 0.0, RIGHT)
+        base += height - (TAP_Y[1] if flip else 0.0)
+        shared = flip
     draw_trunks(cell, rows)
-    draw_rails(cell, 0.0, RIGHT, base)
+    draw_rails(cell, 0.0, RIGHT, base + TAP_Y[1])
     return library
 
 
