@@ -20,6 +20,10 @@ def replica_units():
             for unit in range(REPLICA_DEPTH)]
 
 
+def fingers(device):
+    return [f"{device}_{finger}" for finger in range(LADDER_RATIO)]
+
+
 def unit_width(table):
     """Replica unit in weak inversion at the replica current."""
     return gmid.width_for(table, "nfet_01v8", DEVICE_LENGTH, REPLICA_CURRENT, REPLICA_GMID)
@@ -28,8 +32,9 @@ def unit_width(table):
 def sizes(table):
     unit = unit_width(table)
     sizes = {name: (unit, DEVICE_LENGTH) for name in replica_units()}
-    for name in LADDER_DEVICES:
-        sizes[name] = (LADDER_RATIO * unit, DEVICE_LENGTH)
+    for device in LADDER_DEVICES:
+        for name in fingers(device):
+            sizes[name] = (unit, DEVICE_LENGTH)
     return sizes
 
 

@@ -65,9 +65,10 @@ def test_no_multiplier_on_any_instance(block):
 def test_ladder_devices_are_32_replica_units():
     netlist = drawn("ladder")
     unit = netlist["xrep_00"]
-    for name in ladder.LADDER_DEVICES:
-        assert netlist[name][0] / unit[0] == pytest.approx(32, rel=1e-3), name
-        assert netlist[name][1] == unit[1], name
+    for device in ladder.LADDER_DEVICES:
+        fingers = [name for name in netlist if name.startswith(device + "_")]
+        assert len(fingers) == 32, device
+        assert {netlist[name] for name in fingers} == {unit}, device
 
 
 def test_replica_units_match_each_other():
