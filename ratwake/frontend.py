@@ -18,12 +18,13 @@ ANTENNA_OHM   = 50.0
 INDUCTOR_Q    = 40
 PAD_CAP_F     = 150e-15
 
-# The L-match was designed once at tt, 1.8 V, 27 C for the rin bench's
-# 13.80 kOhm and 304 fF, and is held at every corner. With the 150 fF pad the
-# pin already carries 0.454 pF, more than the 0.44 pF that gives the most
-# delivered power with a Q of 40 inductor, so no board shunt capacitor is
-# fitted and the pad and pin act as the match's shunt capacitor.
-MATCH_INDUCTOR_H = 294.8e-9
+# The L-match is sized once by sizing/match.py for Rin and the pin capacitance
+# at tt, 1.8 V, 27 C on the extracted core (14.94 kOhm, 320 fF), and is held
+# at every corner. With the 150 fF pad the pin already carries more than the
+# capacitance that gives the most delivered power with a Q of 40 inductor, so
+# no board shunt capacitor is fitted and the pad and pin act as the match's
+# shunt capacitor.
+MATCH_INDUCTOR_H = 285.6e-9
 MATCH_SHUNT_F    = 0.0
 
 # ---------------------------------------------------------------------------

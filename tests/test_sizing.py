@@ -81,3 +81,18 @@ def test_replica_units_match_each_other():
 def test_parser_reads_sizes_and_skips_unsized_lines():
     text = "XM1 d g s b nfet W=2 L=0.5\nXR1 a b res\nC1 a b 1f\n"
     assert drawn_sizes(text) == {"xm1": (2.0, 0.5)}
+
+
+def test_frontend_match_is_the_sized_inductor():
+    from ratwake import frontend
+    from sizing import match
+    assert frontend.MATCH_INDUCTOR_H == pytest.approx(match.inductor(), rel=1e-3)
+    assert frontend.PAD_CAP_F == match.PAD_CAP_F
+    assert frontend.INDUCTOR_Q == match.INDUCTOR_Q
+
+
+def test_match_peaks_at_the_sized_inductor():
+    from sizing import match
+    best = match.inductor()
+    for step in (-10e-9, 10e-9):
+        assert match.delivered_fraction(best) > match.delivered_fraction(best + step)
