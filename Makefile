@@ -11,7 +11,7 @@ TABLES  := $(BUILD)/gmid/gmid_T27.csv
 LAYOUT  := $(BUILD)/layout/ladder.gds
 MERGED  := $(BUILD)/extracted/ladder_merged.spice
 
-.PHONY: all tables cosim layout extracted test rx_typical signoff plots layout_plot pending clean
+.PHONY: all tables cosim layout extracted test rx_typical signoff crossings plots layout_plot pending clean
 
 all: tables cosim layout extracted
 
@@ -61,6 +61,26 @@ rx_typical: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Each block's shortest bench at the corner crossings, once and outside CI,
+# for the nominal part. A bench that fails there still leaves its log, and
+# the logs are read into the design notes.
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_low_passives ff_high_passives
+SHORTEST  := ptat_start rin bba_loop threshold threshold_loop trim
+
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSINGS); do \
+	    for bench in $(SHORTEST); do \
+	        signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	            > $(BUILD)/crossings/$$bench.$$corner.log 2>&1; \
+	    done; \
+	    for rate in 0 1; do \
+	        signoff sim crossings/crossings.toml cdr --corner $$corner --samples 0 --at rate=$$rate \
+	            > $(BUILD)/crossings/cdr_rate$$rate.$$corner.log 2>&1; \
+	    done; \
+	done
+	grep -h -E "^(row |[a-z_]+ [a-z_0-9]+[ :])" $(BUILD)/crossings/*.log
 
 # Datasheet figures from the last sign-off run; needs matplotlib.
 plots:

@@ -6,9 +6,9 @@
 ratwake design notes
 =====================
 
-Each note gives a failure met while building the first transistor cut, its
-cause and its fix. Figures are from schematic simulations at the typical
-corner unless a corner is named.
+Each note gives a failure met while building the transistor cut and the
+drawn core, its cause and its fix. Figures are from schematic simulations at
+the typical corner unless a corner or the extracted core is named.
 
 1. PTAT reference
 =================
@@ -37,6 +37,26 @@ start-up bench's final-current ratio reads 0.0002. The 10 ms ramp starts on
 leakage alone, so that ramp does not show a missing start-up. A dead core
 also reads as settled to its dead value, so the final-current ratio is the
 figure that catches it.
+
+1.4 Mirror built from unit strings too slow
+-------------------------------------------
+
+Each pfet mirror side and its copies were first built from sixteen W=1 L=4
+units, four strings of four, which brought Rin's spread at 27 C over 30
+samples from 14 % to 7 % of its mean. The 160 devices of the bias and the
+replica then made the 433 MHz front-end bench take 12 min 50 s at tt
+instead of about 5 min. The mirror and its copies are now single W=4 L=16
+devices, the same sixteen units' area, which give the same spread (6.4 %).
+
+1.5 Narrow pfet for a fraction of the mirror current
+----------------------------------------------------
+
+A W=0.5 L=16 pfet meant to carry 1/8 of the mirror current for the
+detector's gate-bias branch carried 7.8 nA instead of 1.25 nA at tt, and
+more at -40 C, so the replica current moved with temperature and the Rin
+drift at ss rose to 33 %. A narrow pfet's current does not scale with W in
+the kit. The IREP copy is now widened to W=5.1 and supplies that branch,
+whose sink is two W=1 L=16 nfets in series from VBN.
 
 2. Detector
 ===========
@@ -82,6 +102,66 @@ temperature, which is the main term of the 17 % Rin drift at ff. It follows
 the replica's drain-induced barrier lowering at its 0.56 V drain. Holding
 the replica's drain near the ladder potential would remove it and is left
 for the next revision.
+
+2.6 One replica unit under mismatch
+-----------------------------------
+
+With one W=0.42 L=0.5 replica unit, 30 fixed-seed samples gave Rin drifts
+up to 37.5 % at ff and Rin at 27 C from 6.5 to 31 kOhm. The replica's
+threshold error sits on VG, and each ladder device's conductance moves by
+exp(dVth / n Vt), a factor that changes with temperature. The replica is now
+six strings of six units in series, the W/L of one unit with the area of
+36, and the mirrors that feed it have sixteen units' area (note 1.4).
+
+2.7 Replica strings and their drain voltage
+-------------------------------------------
+
+A string of units in series does not act exactly as one unit, because only
+its top unit sees the whole drain voltage and its barrier lowering. On the
+schematic the nominal drift at ss rose from 1.7 % with one unit to 9.5 %
+with six strings of six. It stays well inside the 25 % limit, and the
+extracted core, whose ladder fingers match the replica units (note 2.9),
+drifts about 3 % at every corner.
+
+2.8 Coupled gates floating with gmin at 1e-15
+---------------------------------------------
+
+With gmin lowered to 1e-15, the off pfets that biased the coupled gates
+(about 6e-16 A at tt and 4e-19 A at ss) no longer held them, and one tt
+mismatch sample's Rin changed 127-fold over temperature. Each coupled gate
+now returns to VG through two subthreshold pfets that are twins of a
+reference diode carrying 1.8 nA, about 40 MOhm at every corner. A first
+version of 1 GOhm worked as well, but its 150 us time constant was slower
+than needed for the power-up and burst cases.
+
+2.9 Ladder devices as single wide instances
+-------------------------------------------
+
+Each ladder device was one W=13.44 nf=32 instance. The kit scales its ss and
+ff threshold shifts with the instance's whole W, while the replica units and
+the drawn fingers are W=0.42, so at ss a single wide instance carried 1.64
+times the current of 32 separate fingers at the same bias. This gave the
+schematic 13.9 % of Rin drift at ff, against about 3 % for the drawn core,
+whose ladder and replica are built from the same fingers.
+
+2.10 Front-end settling refused
+-------------------------------
+
+The front-end bench refused its 500 kHz run as still moving (2.92 then 3.11
+mV) after 40 us. Runs with the gate path at 40 MOhm and at 1 GOhm settled
+alike, so the tail belongs to the ladders' RC line with the now larger Rin,
+not to the gate bias. The 500 kHz run now lasts 80 us.
+
+2.11 Extracted fingers slow every transient
+-------------------------------------------
+
+Magic's netlist of the drawn core lists every finger, 340 devices, and a
+500 kHz run of the front end took 28.7 s against 3.4 s on the schematic.
+layout/fingers.py merges each device's parallel fingers into one line with
+m and mult set to the finger count and drops the shorted dummies. mult
+scales the kit's mismatch draw to the group's whole area, so a merged
+device keeps the spread of its fingers' mean. Every capacitor of the
+extraction is kept.
 
 3. Clock recovery
 =================

@@ -134,3 +134,76 @@ listed below in the same form.
      - Compare VOAMP at 433 MHz and -40 dBm with the model's parameters as
        in the sensitivity run.
      - model_agreement (model not built yet)
+
+3. First transistor cut
+=======================
+
+The landed first cut was read as netlists and waveforms, with fixed-seed
+mismatch runs and power-up transients from VDD = 0, and the revised plan was
+read by one reviewer who had no part in it. The cases below come from those
+runs. They are listed in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - One minimum replica unit puts its threshold error on VG. Over 30
+       samples the Rin drift reaches 37.5 % at ff and Rin at 27 C spans 6.5
+       to 31 kOhm.
+     - serious
+     - Replica of six strings of six ladder units, interleaved with the
+       ladder in the drawn array, common-centroid.
+     - rin_drift_mismatch (30 samples at every corner on the extracted
+       core), rin_spread (reported), ladder configuration
+   * - 14
+     - The coupled ladder gates and the bba inputs are held only by leakage
+       near 1e-18 to 1e-15 S, so their level and the bba's high-pass corner
+       are the solver's gmin, and readiness after power-up takes seconds at
+       the default gmin and never comes at the models' own leakage.
+     - serious
+     - Each such node gets a subthreshold pseudo-resistor biased from a
+       reference diode, VTHR is precharged during start-up, and every
+       sign-off run sets gmin to 1e-15.
+     - readiness row of the power-up bench at every corner, bba_highpass
+       (reported), the whole sign-off at gmin 1e-15
+   * - 15
+     - A -20 dBm burst moves the floating coupled gates by about +51 mV,
+       and they keep the shift for seconds, so the next packet sees another
+       Rin and conversion.
+     - serious
+     - The defined gate bias of case 14, about 40 MOhm, recovers in a few
+       microseconds.
+     - burst_detected at tt and ss, burst_gate_offset (reported)
+   * - 16
+     - At -40 dBm the linear VOAMP step would be 1.14 V, so the agreement
+       row at that power checks only the bba's clipping.
+     - serious
+     - The model carries the bba's output swing, and the agreement figure
+       is the worse of the found sensitivity power and -40 dBm.
+     - model_agreement (model not built yet)
+   * - 17
+     - The single W=1 L=4 pair that copies the PTAT current into IREP
+       spreads IREP by 9 to 12 %, so Rin spreads by as much.
+     - minor
+     - The mirror and its copies have sixteen units' area.
+     - rin_spread (reported, goal 10 % of the mean)
+   * - 18
+     - The bench budgets with the planted faults add up to about 350
+       core-minutes, over 43 minutes of CI on 8 cores.
+     - minor
+     - The trim step error moves to its own short bench, the trim fault is
+       aimed at the short trim bench, and the drawn core is simulated with
+       its parallel fingers merged.
+     - wall time of each CI run, reported with it
+   * - 19
+     - The threshold transconductor is a unity-feedback amplifier into 20 pF
+       whose stability no bench shows.
+     - minor
+     - None needed in the circuit.
+     - threshold_phase_margin at every corner and both rates
