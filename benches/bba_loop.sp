@@ -70,24 +70,27 @@ CDIN  DIN VSS 5f
 set num_threads=1
 option sparse
 
-* drive at the ladder outputs
-ac dec 40 1 10meg
+* drive at the ladder outputs, from below the input paths' corner; the
+* injected run uses the same points, since the loop divides the two
+ac dec 40 0.1 10meg
 let gcl     = v(VOAMP) / (v(VEDP) - v(VEDN))
 let gcl_db  = db(gcl)
 let a_ota   = v(VOAMP) / (v(XBBA.XP) - v(XBBA.XN))
 meas ac gain_mid find gcl_db at=1k
 let gain_3db = gain_mid - 3
 meas ac f3db when gcl_db=gain_3db fall=last
+meas ac highpass_hz when gcl_db=gain_3db rise=1
 let gain_db       = gain_mid
 let bandwidth_khz = f3db / 1e3
 print gain_db
 print bandwidth_khz
+print highpass_hz
 
 * inject at the output
 alter @VSIGP[acmag] = 0
 alter @VSIGN[acmag] = 0
 alter @IINJ[acmag]  = 1
-ac dec 40 1 10meg
+ac dec 40 0.1 10meg
 let loop      = -ac1.a_ota * (v(XBBA.XP) - v(XBBA.XN)) / v(VOAMP)
 let loop_mag  = mag(loop)
 let loop_ph   = 180 / pi * cph(loop)

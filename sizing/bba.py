@@ -24,8 +24,32 @@ PAIR_LENGTH    = 4.0
 PAIR_GM_ID     = 24.0
 LOAD_LENGTH    = 4.0
 LOAD_GM_ID     = 15.0
-PSEUDO_WIDTH   = 0.42
-PSEUDO_LENGTH  = 1.0
+
+# ---------------------------------------------------------------------------
+# Input DC paths
+# ---------------------------------------------------------------------------
+
+# Conductances are I/Vt of each path's twin current, and the twins are set
+# by unit counts: the reference current is 1/24 of the sink current, the
+# XP path takes 1/16 of the reference, and the XN path 1/26 of the XP path,
+# so R Cf on XN matches R (Cin + Cf) on XP. The XN device's length was read
+# from the kit's operating point, where the narrow, long device conducts
+# more than its W/L predicts against the short reference units.
+SINK_DEPTH      = 4          # VBN devices in series, 0.54 nA at typical
+SINK_LENGTH     = 20.0
+MIRROR_UNIT     = (2.0, 2.0)
+MIRROR_INPUT    = 4          # units in parallel
+MIRROR_OUTPUT   = 6          # units in series
+REFERENCE_UNIT  = (5.375, 0.5)
+REFERENCE_UNITS = 8
+XP_UNITS        = 2          # reference units in series
+XN_DEVICE       = (0.42, 8.0)
+XN_DEPTH        = 2
+FOLLOWER        = (4.0, 1.0)
+DRAIN_CAP       = 0.2e-12    # loop's dominant pole
+GATE_CAP        = 1e-12
+START_CAP       = 0.4e-12    # about 3 ms with one mirror unit's current
+START_PULL      = (0.42, 1.0)
 
 
 def mim_side(capacitance):
@@ -61,8 +85,44 @@ def sizes(table):
         "XCFN":   (feedback_side, feedback_side),
         "XCFP":   (feedback_side, feedback_side),
     })
-    for name in ("XPRN1", "XPRN2", "XPRP1", "XPRP2"):
-        result[name] = (PSEUDO_WIDTH, PSEUDO_LENGTH)
+
+    # input DC paths and their reference
+    for index in range(SINK_DEPTH):
+        result[f"XREFSINK{index}"] = (UNIT_WIDTH, SINK_LENGTH)
+        result[f"XGATESINK{index}"] = (UNIT_WIDTH, SINK_LENGTH)
+    for index in range(MIRROR_INPUT):
+        result[f"XREFDIODE{index}"] = MIRROR_UNIT
+    for index in range(MIRROR_OUTPUT):
+        result[f"XREFCOPY{index}"] = MIRROR_UNIT
+    for index in range(REFERENCE_UNITS):
+        result[f"XREFUNIT{index}"] = REFERENCE_UNIT
+    for index in range(XP_UNITS):
+        result[f"XRESP{index}"] = REFERENCE_UNIT
+    for index in range(XN_DEPTH):
+        result[f"XRESN{index}"] = XN_DEVICE
+    result["XREFFOLLOW"] = FOLLOWER
+    drain_side = mim_side(DRAIN_CAP)
+    gate_side = mim_side(GATE_CAP)
+    result["XCREFDRAIN"] = (drain_side, drain_side)
+    result["XCREFGATE"] = (gate_side, gate_side)
+
+    # XN path gate, the same loop on VOAMP
+    for index in range(SINK_DEPTH):
+        result[f"XVOSINK{index}"] = (UNIT_WIDTH, SINK_LENGTH)
+    for index in range(MIRROR_OUTPUT):
+        result[f"XVOCOPY{index}"] = MIRROR_UNIT
+    for index in range(REFERENCE_UNITS):
+        result[f"XVOUNIT{index}"] = REFERENCE_UNIT
+    result["XVOFOLLOW"] = FOLLOWER
+    result["XCVODRAIN"] = (drain_side, drain_side)
+    result["XCVOGATE"] = (gate_side, gate_side)
+
+    # start-up release
+    start_side = mim_side(START_CAP)
+    result["XSTARTCOPY"] = MIRROR_UNIT
+    result["XCSTART"] = (start_side, start_side)
+    result["XSTARTPULL"] = START_PULL
+    result["XSTARTVO"] = START_PULL
     return result
 
 
