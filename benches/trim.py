@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# trim.py  Comparator offset, trim step and held-code margins
+# trim.py  Comparator zero-code search, offset and held-code margins
 # ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -14,13 +14,32 @@ COLD      = -40
 HOT       = 85
 
 
+def untrimmable(header, netlist, folder, end):
+    """Offset at the end code that a part out of the trim range keeps.
+
+    Such a part fails offset_trimmed with a figure rather than voiding the
+    run. No step predicts its trips, so a DC sweep centres their ramps."""
+    codes = sorted({0, end})
+    centres = trim.locate(header, netlist, folder, TRIM_VDD, codes)
+    absolute = trim.absolute_trips(header, netlist, folder, centres, "absolute")
+
+    print(f"zero_code = {end}")
+    print(f"offset_untrimmed_mv = {absolute[0]:.4f}")
+    print(f"offset_trimmed_mv = {abs(absolute[end]):.4f}")
+
+
 def main():
     netlist = spice.corner_netlist()
     folder = spice.run_folder("trim")
     header = spice.corner_header(temp=TRIM_TEMP, vdd=TRIM_VDD)
 
     # datasheet trim at 27 C and 1.8 V
-    zero = trim.search(header, netlist, folder)
+    try:
+        zero = trim.search(header, netlist, folder)
+    except trim.Untrimmable as part:
+        print(f"trim: {part}", file=sys.stderr)
+        untrimmable(header, netlist, folder, part.code)
+        return
     idle = trim.idle_code(zero)
 
     # absolute trip points around the zero code
@@ -29,12 +48,6 @@ def main():
                                    {code: trim.expected_trip_mv(code, zero) for code in codes},
                                    "absolute")
     trim.check_zero(zero, absolute)
-
-    # every code's trip point, centred on the part's own step
-    step = trim.measured_step_mv(absolute, zero - 1, idle)
-    centres = {code: trim.expected_trip_mv(code, zero, step, absolute[zero])
-               for code in range(trim.LOWEST, trim.HIGHEST + 1)}
-    sweep = trim.offsets(header, netlist, folder, centres, "sweep")
 
     # idle code held at the temperature ends
     margins = {}
@@ -46,7 +59,7 @@ def main():
     print(f"zero_code = {zero}")
     print(f"offset_untrimmed_mv = {absolute[0]:.4f}")
     print(f"offset_trimmed_mv = {trim.best_offset_mv({c: absolute[c] for c in (zero - 1, zero)}):.4f}")
-    print(f"step_error_pct = {trim.step_error_pct(sweep):.3f}")
+    print(f"step_mv = {trim.measured_step_mv(absolute, zero - 1, idle):.4f}")
     print(f"margin_mv = {-absolute[idle]:.4f}")
     print(f"margin_cold_mv = {margins['cold']:.4f}")
     print(f"margin_hot_mv = {margins['hot']:.4f}")

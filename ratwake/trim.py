@@ -9,18 +9,22 @@ LOWEST        = -31
 HIGHEST       = 31
 MARGIN_CODES  = 3
 STEP_MV       = 2.0
-SETTLE        = 200e-6
+SETTLE        = 400e-6      # VBT recovers from a code change with tau near 60 us
 CODE_TIME     = 20e-6       # code applied after the operating point
 CODE_EDGE     = 1e-6
-RAMP_RATE     = 50.0        # V/s at VOAMP for the code sweep
+RAMP_RATE     = 50.0        # V/s at VOAMP that a 1 us time step resolves
 SLOW_RATES    = (25.0, 12.5)  # V/s for trip points taken as absolute
 WINDOW_MV     = 6.0         # ramp half-span around the expected trip
 WINDOW_SLOPE  = 0.1         # and more for each mV away from idle
 DWELL         = 100e-6      # after the jump, so DIN settles before the sweep
 OVERRUN_MV    = 6.0         # further sweep, as the threshold follows VOAMP
-OVERRUN_SLOPE = 0.3
+OVERRUN_SLOPE = 0.6
 JUMP          = 10e-6
 BBA_GAIN      = 19.3        # VOAMP over the ladder difference
+STEP_SPAN_MV   = 100.0      # first sweep's half-span, past code 31 at 2.5 mV a step
+STEP_COARSE_MV = 2.0        # and its spacing
+STEP_WINDOW_MV = 1.0        # half-span around each code's predicted trip
+STEP_POINT_MV  = 0.25       # and its spacing
 
 
 # ---------------------------------------------------------------------------
@@ -56,7 +60,7 @@ def idle_code(zero_code):
 # Receiver around the comparator
 # ---------------------------------------------------------------------------
 
-def receiver(header_text, netlist_text, ladder="0"):
+def receiver(header_text, netlist_text, ladder="0", pins=None):
     """ptat, bba and comparator as the receiver has them, ladders at rest."""
     return f"""* comparator trim
 {header_text}
@@ -84,7 +88,7 @@ XCMP   VDD VSS VOAMP VBN RATE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DIN comparator
 CDIN   DIN   VSS   5f
 
 VRATE  RATE  0     0
-{trim_pins()}
+{pins or trim_pins()}
 """
 
 
@@ -113,17 +117,38 @@ def set_code(code):
 # Zero-code search
 # ---------------------------------------------------------------------------
 
+def scan_pins():
+    """Pins stepping from the lowest code to the highest, one code a dwell.
+
+    The codes are scanned as a tester would, in one transient, so the
+    operating point is solved once, at the lowest code; it costs as much as
+    the whole scan."""
+    lines = []
+    for bit in range(5, -1, -1):
+        points = [f"0 {{{code_bits(LOWEST)[f'TRIM{bit}']} * vdd}}"]
+        for index, code in enumerate(range(LOWEST + 1, HIGHEST + 1)):
+            change = CODE_TIME + index * SETTLE
+            before = code_bits(code - 1)[f"TRIM{bit}"]
+            after = code_bits(code)[f"TRIM{bit}"]
+            if before != after:
+                points += [f"{change:.6g} {{{before} * vdd}}",
+                           f"{change + CODE_EDGE:.6g} {{{after} * vdd}}"]
+        lines.append(f"VTRIM{bit} TRIM{bit} 0     PWL(" + " ".join(points) + ")")
+    return "\n".join(lines)
+
+
 def search_deck(header_text, netlist_text):
-    lines = [receiver(header_text, netlist_text), ".save v(DIN) v(VDD)", ".control",
-             "set num_threads=1"]
-    for code in range(LOWEST, HIGHEST + 1):
-        lines += [set_code(code).strip(),
-                  f"tran 10u {SETTLE}",
-                  "let din_ratio = v(DIN)[length(v(DIN)) - 1] / v(VDD)[length(v(VDD)) - 1]",
+    codes = list(range(LOWEST, HIGHEST + 1))
+    end = CODE_TIME + (len(codes) - 1) * SETTLE
+    lines = [receiver(header_text, netlist_text, pins=scan_pins()), ".save v(DIN) v(VDD)",
+             ".control", "set num_threads=1",
+             f"tran 10u {end:.6g} 0 40u"]
+    for index, code in enumerate(codes):
+        lines += [f"meas tran din_level find v(DIN) at={CODE_TIME + index * SETTLE - CODE_EDGE:.6g}",
+                  "let din_ratio = din_level / v(VDD)[0]",
                   f"let trim_code = {code}",
                   "print trim_code",
-                  "print din_ratio",
-                  "destroy all"]
+                  "print din_ratio"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -146,14 +171,22 @@ def din_by_code(log_text):
     return levels
 
 
+class Untrimmable(ValueError):
+    """DIN keeps one state over every code; code is the end that the part keeps."""
+
+    def __init__(self, message, code):
+        super().__init__(message)
+        self.code = code
+
+
 def zero_from_levels(levels):
     """Lowest code from which DIN stays low; DIN must fall exactly once."""
     order = sorted(levels)
     sequence = [levels[code] for code in order]
     if sequence[0] == 0:
-        raise ValueError("DIN is low at the lowest code: offset beyond the trim range")
+        raise Untrimmable("DIN is low at the lowest code: offset beyond the trim range", order[0])
     if sequence[-1] == 1:
-        raise ValueError("DIN is high at the highest code: offset beyond the trim range")
+        raise Untrimmable("DIN is high at the highest code: offset beyond the trim range", order[-1])
     falls = [index for index in range(1, len(sequence)) if sequence[index - 1] != sequence[index]]
     if len(falls) != 1:
         raise ValueError(f"DIN is not monotonic over the codes ({len(falls)} changes)")
@@ -227,7 +260,7 @@ RAMP_SOURCE = ("PWL(0 0 {ramp_t1} 0 {ramp_t2} {ramp_low} {ramp_t3} {ramp_low} "
                "{ramp_t4} {ramp_high} {ramp_t5} {ramp_end})")
 
 
-def offset_deck(header_text, netlist_text, centres, rate=RAMP_RATE):
+def offset_deck(header_text, netlist_text, centres, rate):
     """One transient per code; centres maps code to the expected trip in mV."""
     step = 1e-6 * RAMP_RATE / rate
     lines = [receiver(header_text, netlist_text, ladder=RAMP_SOURCE),
@@ -265,7 +298,7 @@ def trips_by_code(log_text, codes):
     return dict(zip(found, trips))
 
 
-def offsets(header_text, netlist_text, folder, centres, name="offset", rate=RAMP_RATE):
+def offsets(header_text, netlist_text, folder, centres, name, rate):
     spice.run(offset_deck(header_text, netlist_text, centres, rate), folder, name)
     return trips_by_code(read_log(folder, name), centres)
 
@@ -301,16 +334,139 @@ def check_zero(zero, trips, tolerance_mv=0.5):
 
 
 # ---------------------------------------------------------------------------
+# Step sweep
+# ---------------------------------------------------------------------------
+
+def pin_levels(code, vdd):
+    bits = code_bits(code)
+    return "\n".join(f"alter @VTRIM{bit}[dc] = {bits[f'TRIM{bit}'] * vdd:g}"
+                     for bit in range(5, -1, -1))
+
+
+def dc_bench(header_text, netlist_text, title):
+    """Comparator with VTHR held and VOAMP on a DC source, pins at code 0."""
+    pins = "\n".join(f"VTRIM{bit} TRIM{bit} 0     0" for bit in range(5, -1, -1))
+    return f"""* {title}
+{header_text}
+{netlist_text}
+.option gmin=1e-15
+
+* At gmin 1e-15 every DC point fails its plain Newton attempt and converges
+* by gmin stepping, so the attempt is skipped.
+.option noopiter
+
+VDD    VDD   0     {{vdd}}
+VSS    VSS   0     0
+
+XPTAT  VDD   VSS   VCM VBN VBP IREP ptat
+XMREP  IREP  IREP  VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VTHR is held at VCM so that a DC sweep of VOAMP crosses the trip; in the
+* receiver VTHR follows VOAMP and no DC sweep reaches it
+EHOLD  XCMP.VTHR 0    VCM 0 1
+ESWEEP VOAMP  SHIFT   VCM 0 1
+VSHIFT SHIFT  0       0
+
+XCMP   VDD VSS VOAMP VBN RATE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DIN comparator
+CDIN   DIN   VSS   5f
+
+VRATE  RATE  0     0
+{pins}
+"""
+
+
+def steps_deck(header_text, netlist_text, vdd, codes=range(LOWEST, HIGHEST + 1)):
+    """Trip point of every code from one short DC sweep each.
+
+    The trip is where the first stage's output O1 crosses the level at which
+    DIN switches. O1 moves smoothly, so its crossing interpolates finer than
+    the sweep spacing, while DIN jumps between two points. The level is read
+    once, at the first code, since the trim acts on the first stage alone.
+    Each code's window is centred on the trip that the two codes before it
+    predict."""
+    codes = list(codes)
+    span, coarse = STEP_SPAN_MV * 1e-3, STEP_COARSE_MV * 1e-3
+    window, point = STEP_WINDOW_MV * 1e-3, STEP_POINT_MV * 1e-3
+    lines = [dc_bench(header_text, netlist_text, "comparator trim steps"),
+             ".save v(DIN) v(XCMP.O1)", ".control", "set num_threads=1", "",
+             "* O1 level at which DIN switches",
+             pin_levels(codes[0], vdd),
+             f"dc VSHIFT {-span:.6g} {span:.6g} {coarse:.6g}",
+             f"meas dc shift_coarse when v(DIN)={vdd / 2:g} cross=1",
+             f"let fine_low = shift_coarse - {coarse:.6g}",
+             f"let fine_high = shift_coarse + {coarse:.6g}",
+             f"dc VSHIFT $&fine_low $&fine_high {coarse / 25:.6g}",
+             f"meas dc shift_switch when v(DIN)={vdd / 2:g} cross=1",
+             "meas dc o1_switch find v(XCMP.O1) at=$&shift_switch",
+             "set o1_level = \"$&o1_switch\"",
+             "set trip_last = \"$&shift_switch\"",
+             "set step_last = 0",
+             "destroy all", ""]
+    for index, code in enumerate(codes):
+        lines += [pin_levels(code, vdd),
+                  "let centre = $trip_last - $step_last",
+                  f"let window_low = centre - {window:.6g}",
+                  f"let window_high = centre + {window:.6g}",
+                  f"dc VSHIFT $&window_low $&window_high {point:.6g}",
+                  "meas dc shift_trip when v(XCMP.O1)=$o1_level cross=1",
+                  f"let trip_code = {code}",
+                  "let trip_mv = 1e3 * shift_trip",
+                  "print trip_code",
+                  "print trip_mv"]
+        if index == 0:
+            lines.append(f"set step_last = {STEP_MV * 1e-3:g}")
+        else:
+            lines += ["let step_now = $trip_last - shift_trip",
+                      "set step_last = \"$&step_now\""]
+        lines += ["set trip_last = \"$&shift_trip\"", "destroy all", ""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def steps(header_text, netlist_text, folder, vdd, name="steps"):
+    """Trip point of every code, from one ngspice run."""
+    spice.run(steps_deck(header_text, netlist_text, vdd), folder, name)
+    return trips_by_code(read_log(folder, name), range(LOWEST, HIGHEST + 1))
+
+
+def locate_deck(header_text, netlist_text, vdd, codes):
+    """Trip of a few codes from a coarse DC sweep each, to centre their ramps."""
+    span, coarse = STEP_SPAN_MV * 1e-3, STEP_COARSE_MV * 1e-3
+    lines = [dc_bench(header_text, netlist_text, "comparator trip location"),
+             ".save v(DIN)", ".control", "set num_threads=1", ""]
+    for code in codes:
+        lines += [pin_levels(code, vdd),
+                  f"dc VSHIFT {-span:.6g} {span:.6g} {coarse:.6g}",
+                  f"meas dc shift_trip when v(DIN)={vdd / 2:g} cross=1",
+                  f"let trip_code = {code}",
+                  "let trip_mv = 1e3 * shift_trip",
+                  "print trip_code",
+                  "print trip_mv",
+                  "destroy all", ""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def locate(header_text, netlist_text, folder, vdd, codes, name="locate"):
+    spice.run(locate_deck(header_text, netlist_text, vdd, codes), folder, name)
+    return trips_by_code(read_log(folder, name), codes)
+
+
+# ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
-def step_error_pct(trips):
-    """Largest deviation of one code's step from 2 mV, in percent."""
+def code_steps_mv(trips):
+    """Step from each code to the next, positive where the trip falls."""
     order = sorted(trips)
     if len(order) < 2 or order != list(range(order[0], order[-1] + 1)):
-        raise ValueError("step error needs consecutive codes")
-    steps = [trips[low] - trips[low + 1] for low in order[:-1]]
-    return max(abs(step - STEP_MV) for step in steps) / STEP_MV * 100
+        raise ValueError("steps need consecutive codes")
+    return [trips[low] - trips[low + 1] for low in order[:-1]]
+
+
+def step_error_pct(trips):
+    """Largest deviation of one code's step from 2 mV, in percent."""
+    return max(abs(step - STEP_MV) for step in code_steps_mv(trips)) / STEP_MV * 100
 
 
 def best_offset_mv(trips):

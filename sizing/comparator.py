@@ -17,11 +17,14 @@ UNIT_LENGTH      = 4.0
 FIRST_CURRENT    = 20e-9
 SECOND_CURRENT   = 30e-9
 SECOND_LENGTH    = 1.0        # small gate for the first stage to slew
-PAIR_GM_ID       = 24.0
+PAIR_GM_ID       = 27.0       # lvt table, weak inversion near its 29.6 ceiling
+PAIR_LENGTH      = 2.0        # gate load on VOAMP sets the bba's bandwidth
 MIRROR_GM_ID     = 17.0
 
 TAU_CHIPS        = 10.0       # centre of the 6 to 16 chip window
 THRESHOLD_CAP    = 20e-12
+KICK_CAP         = 2e-12      # start-up boost, held for about 7 ms
+KICK_DEPTH       = 8
 SLOW_DEPTH       = 11         # series devices of the slow tail
 MAX_LENGTH       = 20.0       # longest nfet_01v8 bin
 TABLE_LENGTH     = 8.0        # longest table, scaled as 1/L beyond it
@@ -30,10 +33,10 @@ TABLE_LENGTH     = 8.0        # longest table, scaled as 1/L beyond it
 # simulated operating points at VBN, for 1, 2 and 11 devices in series.
 STACK_FACTOR     = {1: 1.03, 2: 1.13, 11: 1.26}
 
-THRESHOLD_OFFSET = 1e-3       # pair sigma of the transconductor
+THRESHOLD_OFFSET = 2e-3       # pair sigma of the transconductor, inside the trim
 AVT_NFET         = 3.356e-3   # V um
 AVT_PFET         = 5.856e-3
-THRESHOLD_LENGTH = 8.0
+THRESHOLD_LENGTH = 4.0
 THRESHOLD_MIRROR = 8.0
 
 TRIM_STEP        = 2e-3
@@ -47,6 +50,21 @@ MIM_GROWTH       = 0.15
 
 SWITCH           = (0.42, 0.5)
 INVERTER         = (0.42, 0.5)
+
+# Trim reference: a regular and a low-Vt nfet whose gate difference across
+# res_high_po sets the trim current. The voltage and the share of a sink
+# stack's current that a unit copies at a source node are read from the
+# kit at the nominal part; the low-Vt width from a temperature sweep.
+REFERENCE_BIAS     = (1.0, 20.0)   # 2 nA from VBN
+REFERENCE_MIRROR   = (4.0, 16.0)   # a PTAT mirror unit, quarter of the spread
+REFERENCE_DIODE    = (4.0, 16.0)   # sixteen unit areas
+REFERENCE_LVT      = (10.0, 4.0)   # flattest step over -40 to 85 C
+REFERENCE_VOLTAGE  = 0.1315        # V at 11.5 nA
+REFERENCE_SEGMENTS = 10
+TOP_UNITS          = 4
+COPY_UNITS         = 2
+SINK_STACKS        = 4
+UNIT_SHARE         = 0.988         # unit at a source node over a sink stack
 
 
 def long_current(table, total_length, depth):
@@ -67,15 +85,14 @@ def resistor_length(resistance, width):
 def sizes(table):
     result = {}
 
-    # first stage; the pair is drawn as nfet_01v8_lvt with the same width,
-    # whose weak-inversion slope is close to the table's nfet_01v8
+    # first stage
     branch = FIRST_CURRENT / 2
-    pair = gmid.width_for(table, "nfet_01v8", 4.0, branch, PAIR_GM_ID)
+    pair = gmid.width_for(table, "nfet_01v8_lvt", PAIR_LENGTH, branch, PAIR_GM_ID)
     mirror = gmid.width_for(table, "pfet_01v8", 4.0, branch, MIRROR_GM_ID)
     for index in range(round(FIRST_CURRENT / UNIT_CURRENT)):
         result[f"XCTAIL{index}"] = (UNIT_WIDTH, UNIT_LENGTH)
-    result["XCINA"] = (pair, 4.0)
-    result["XCINB"] = (pair, 4.0)
+    result["XCINA"] = (pair, PAIR_LENGTH)
+    result["XCINB"] = (pair, PAIR_LENGTH)
     result["XCLD"] = (mirror, 4.0)
     result["XCLO"] = (mirror, 4.0)
 
@@ -106,6 +123,15 @@ def sizes(table):
     side = math.sqrt(THRESHOLD_CAP / MIM_DENSITY) - MIM_GROWTH
     result["XCTHR"] = (side, side)
 
+    # start-up boost of one VBN unit, gated by a kick that long VBN devices
+    # drain in a few ms
+    result["XTBOOST"] = (UNIT_WIDTH, UNIT_LENGTH)
+    result["XTBSW"] = SWITCH
+    kick_side = math.sqrt(KICK_CAP / MIM_DENSITY) - MIM_GROWTH
+    result["XCKICK"] = (kick_side, kick_side)
+    for index in range(KICK_DEPTH):
+        result[f"XTKICK{index}"] = (1.0, MAX_LENGTH)
+
     # trim units, two longest devices in series, and the source resistors
     # that turn one unit into one step
     unit_current = long_current(table, TRIM_DEPTH * MAX_LENGTH, TRIM_DEPTH)
@@ -114,11 +140,32 @@ def sizes(table):
             for part in "AB"[:TRIM_DEPTH]:
                 result[f"XU{bit}_{unit}{part}"] = (1.0, MAX_LENGTH)
         result[f"XSW{bit}"] = SWITCH
-    length = resistor_length(TRIM_STEP / unit_current, RESISTOR_WIDTH)
+    source_resistance = TRIM_STEP / unit_current
+    length = resistor_length(source_resistance, RESISTOR_WIDTH)
     result["XRA"] = (RESISTOR_WIDTH, length)
     result["XRB"] = (RESISTOR_WIDTH, length)
     result["XSA"] = SWITCH
     result["XSB"] = SWITCH
+
+    # trim reference; the step is its voltage times the share that reaches a
+    # unit times the ratio of the source resistor to the reference string
+    result["XREFBIAS"] = REFERENCE_BIAS
+    result["XREFLOAD"] = REFERENCE_MIRROR
+    result["XREFFEED"] = REFERENCE_MIRROR
+    result["XREFDIODE"] = REFERENCE_DIODE
+    result["XREFLVT"] = REFERENCE_LVT
+    share = UNIT_SHARE * COPY_UNITS / TOP_UNITS / SINK_STACKS
+    reference = REFERENCE_VOLTAGE * share * source_resistance / TRIM_STEP
+    segment = resistor_length(reference / REFERENCE_SEGMENTS, RESISTOR_WIDTH)
+    for index in range(REFERENCE_SEGMENTS):
+        result[f"XREFRES{index}"] = (RESISTOR_WIDTH, segment)
+    for index in range(TOP_UNITS):
+        result[f"XREFTOP{index}"] = REFERENCE_MIRROR
+    for index in range(COPY_UNITS):
+        result[f"XREFCOPY{index}"] = REFERENCE_MIRROR
+    for index in range(SINK_STACKS):
+        for part in "AB"[:TRIM_DEPTH]:
+            result[f"XREFSINK{index}{part}"] = (1.0, MAX_LENGTH)
 
     # sign decoder and output inverter
     for name in ("XSGPP", "XSGPN", "XSGNP", "XSGNN", "XOUTP", "XOUTN"):

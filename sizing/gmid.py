@@ -15,8 +15,9 @@ PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS    = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined"
 
 DEVICES = {
-    "nfet_01v8": "n",
-    "pfet_01v8": "p",
+    "nfet_01v8":     "n",
+    "nfet_01v8_lvt": "n",
+    "pfet_01v8":     "p",
 }
 LENGTHS = [0.15, 0.5, 1.0, 2.0, 4.0, 8.0]
 WIDTH   = 1.0
@@ -91,10 +92,14 @@ def write_tables(temp=27):
                     rows.append((device, length, temp, v, i / WIDTH, g / i))
     TABLES.mkdir(parents=True, exist_ok=True)
     path = TABLES / f"gmid_T{temp}.csv"
-    with path.open("w", newline="") as handle:
+
+    # written aside and renamed, so a reader never sees half a table
+    partial = path.with_suffix(".partial")
+    with partial.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["device", "length_um", "temp_c", "vgs", "id_per_um", "gm_over_id"])
         writer.writerows(rows)
+    partial.replace(path)
     return path
 
 
@@ -102,10 +107,7 @@ def write_tables(temp=27):
 # Look-up
 # ---------------------------------------------------------------------------
 
-def load(temp=27):
-    path = TABLES / f"gmid_T{temp}.csv"
-    if not path.exists():
-        write_tables(temp)
+def read_tables(path):
     table = {}
     with path.open() as handle:
         for row in csv.DictReader(handle):
@@ -115,12 +117,24 @@ def load(temp=27):
     return table
 
 
+def load(temp=27):
+    # A table written before a device was added lacks its sweep, so it is
+    # swept again rather than failing later on a missing key.
+    path = TABLES / f"gmid_T{temp}.csv"
+    if path.exists():
+        table = read_tables(path)
+        if {device for device, _ in table} >= set(DEVICES):
+            return table
+    write_tables(temp)
+    return read_tables(path)
+
+
 def current_density(table, device, length, gm_over_id):
     """Drain current per um of width at the requested gm/ID."""
     points = table[(device, length)]
     ratios = np.array([p[2] for p in points])
     density = np.array([p[1] for p in points])
-    usable = np.argmax(ratios) 
+    usable = np.argmax(ratios)
     ratios, density = ratios[usable:], density[usable:]
     if gm_over_id > ratios.max() or gm_over_id < ratios.min():
         raise ValueError(f"gm/ID {gm_over_id} outside {device} L={length}'s table "

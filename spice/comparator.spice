@@ -25,11 +25,30 @@ XTSLOW10 TS10 VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  a
 XTFAST  TT   VBN   TF   VSS  sky130_fd_pr__nfet_01v8 W=1     L=20     ad=0.29  as=0.29  pd=2.58 ps=2.58
 XTRATE  TF   RATE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42  L=0.5    ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* pair and mirror sized for a 1 mV pair sigma, unity feedback from VTHR
-XTINP   TM   VOAMP TT   VSS  sky130_fd_pr__nfet_01v8 W=2.816 L=8      ad=0.817 as=0.817 pd=6.212  ps=6.212
-XTINN   VTHR VTHR  TT   VSS  sky130_fd_pr__nfet_01v8 W=2.816 L=8      ad=0.817 as=0.817 pd=6.212  ps=6.212
-XTLD    TM   TM    VDD  VDD  sky130_fd_pr__pfet_01v8 W=8.573 L=8      ad=2.486 as=2.486 pd=17.726 ps=17.726
-XTLO    VTHR TM    VDD  VDD  sky130_fd_pr__pfet_01v8 W=8.573 L=8      ad=2.486 as=2.486 pd=17.726 ps=17.726
+* start-up boost, one VBN unit while KICK is high, so VTHR slews at
+* 0.5 V/ms from power-up instead of 15 V/s
+XTBOOST TB   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=4      ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTBSW   TT   KICK  TB   VSS  sky130_fd_pr__nfet_01v8 W=0.42  L=0.5    ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* The supply ramp lifts KICK through the MIM cap, and eight long VBN
+* devices in series drain it in about 7 ms once the bias is up. Running,
+* they hold KICK at VSS. A supply ramp slower than a few ms gives no boost.
+XCKICK  VDD  KICK  sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XTKICK0 KICK VBN   TK1  VSS  sky130_fd_pr__nfet_01v8 W=1     L=20     ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTKICK1 TK1  VBN   TK2  VSS  sky130_fd_pr__nfet_01v8 W=1     L=20     ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTKICK2 TK2  VBN   TK3  VSS  sky130_fd_pr__nfet_01v8 W=1     L=20     ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTKICK3 TK3  VBN   TK4  VSS  sky130_fd_pr__nfet_01v8 W=1     L=20     ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTKICK4 TK4  VBN   TK5  VSS  sky130_fd_pr__nfet_01v8 W=1     L=20     ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTKICK5 TK5  VBN   TK6  VSS  sky130_fd_pr__nfet_01v8 W=1     L=20     ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTKICK6 TK6  VBN   TK7  VSS  sky130_fd_pr__nfet_01v8 W=1     L=20     ad=0.29  as=0.29  pd=2.58 ps=2.58
+XTKICK7 TK7  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=20     ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* pair and mirror sized for a 2 mV pair sigma, which the trim takes out,
+* so that the pair's gate loads VOAMP little; unity feedback from VTHR
+XTINP   TM   VOAMP TT   VSS  sky130_fd_pr__nfet_01v8 W=1.408 L=4      ad=0.408 as=0.408 pd=3.396  ps=3.396
+XTINN   VTHR VTHR  TT   VSS  sky130_fd_pr__nfet_01v8 W=1.408 L=4      ad=0.408 as=0.408 pd=3.396  ps=3.396
+XTLD    TM   TM    VDD  VDD  sky130_fd_pr__pfet_01v8 W=2.143 L=8      ad=0.621 as=0.621 pd=4.866  ps=4.866
+XTLO    VTHR TM    VDD  VDD  sky130_fd_pr__pfet_01v8 W=2.143 L=8      ad=0.621 as=0.621 pd=4.866  ps=4.866
 
 * 20 pF sets tau near 10 chips at both rates
 XCTHR   VTHR VSS   sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85
@@ -42,15 +61,16 @@ XCTHR   VTHR VSS   sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85
 XCTAIL0 TAIL1 VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XCTAIL1 TAIL1 VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=4 ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* pair at gm/ID 24, output on the VOAMP side. Low-Vt devices keep the
-* source nodes high enough for the trim units, and each sits in its own
-* p-well over deep n-well with body tied to source, so the trim shift is not
-* multiplied by the body-effect factor n.
-XCINA   O1   VOAMP SA   SA   sky130_fd_pr__nfet_01v8_lvt W=2.41  L=4 ad=0.699 as=0.699 pd=5.4    ps=5.4
-XCINB   M1   VTHR  SB   SB   sky130_fd_pr__nfet_01v8_lvt W=2.41  L=4 ad=0.699 as=0.699 pd=5.4    ps=5.4
+* pair at gm/ID 27 of the lvt table, output on the VOAMP side, L=2 so that
+* its gate loads VOAMP little. Low-Vt devices keep the source nodes high
+* enough for the trim units, and each sits in its own p-well over deep
+* n-well with body tied to source, so the trim shift is not multiplied by
+* the body-effect factor n.
+XCINA   O1   VOAMP SA   SA   sky130_fd_pr__nfet_01v8_lvt W=1.022 L=2 ad=0.296 as=0.296 pd=2.624  ps=2.624
+XCINB   M1   VTHR  SB   SB   sky130_fd_pr__nfet_01v8_lvt W=1.022 L=2 ad=0.296 as=0.296 pd=2.624  ps=2.624
 
 * Source resistors carry the trim. A current drawn from one source node
-* moves the trip point by exactly that current times 1.35 Mohm, 2 mV a unit,
+* moves the trip point by exactly that current times 1.4 Mohm, 2 mV a unit,
 * whatever the pair's gm.
 XRA     SA   TAIL1 VSS  sky130_fd_pr__res_high_po W=0.35 L=1409.168
 XRB     SB   TAIL1 VSS  sky130_fd_pr__res_high_po W=0.35 L=1409.168
@@ -79,73 +99,125 @@ XOUTN   DIN  O2    VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42  L=0.5 ad=0.122 as=0
 * Trim units
 * ---------------------------------------------------------------------------
 
-* 1.48 nA each from VBN, two devices in series, one pair a unit
-XU0_0A   BIT0   VBN UM0_0   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU0_0B   UM0_0  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The trim current is a temperature-independent voltage across res_high_po,
+* so each step is that voltage times the ratio of two res_high_po and holds
+* over temperature. The voltage is the gate-voltage difference of a regular
+* and a low-Vt nfet at about 1.7:1 in current density, whose threshold
+* difference falls with temperature as fast as the density term rises.
 
-XU1_0A   BIT1   VBN UM1_0   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU1_0B   UM1_0  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU1_1A   BIT1   VBN UM1_1   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU1_1B   UM1_1  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias of the regular device, 2 nA from one long VBN device
+XREFBIAS  REFP  VBN  VSS   VSS  sky130_fd_pr__nfet_01v8     W=1  L=20 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XREFLOAD  REFP  REFP VDD   VDD  sky130_fd_pr__pfet_01v8     W=4  L=16 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XREFFEED  REFG  REFP VDD   VDD  sky130_fd_pr__pfet_01v8     W=4  L=16 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-XU2_0A   BIT2   VBN UM2_0   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2_0B   UM2_0  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2_1A   BIT2   VBN UM2_1   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2_1B   UM2_1  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2_2A   BIT2   VBN UM2_2   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2_2B   UM2_2  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2_3A   BIT2   VBN UM2_3   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2_3B   UM2_3  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* regular diode, sixteen times a unit's area for its threshold spread
+XREFDIODE REFG  REFG VSS   VSS  sky130_fd_pr__nfet_01v8     W=4  L=16 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-XU3_0A   BIT3   VBN UM3_0   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_0B   UM3_0  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_1A   BIT3   VBN UM3_1   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_1B   UM3_1  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_2A   BIT3   VBN UM3_2   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_2B   UM3_2  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_3A   BIT3   VBN UM3_3   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_3B   UM3_3  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_4A   BIT3   VBN UM3_4   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_4B   UM3_4  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_5A   BIT3   VBN UM3_5   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_5B   UM3_5  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_6A   BIT3   VBN UM3_6   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_6B   UM3_6  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_7A   BIT3   VBN UM3_7   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3_7B   UM3_7  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low-Vt follower in its own p-well, body on source; W=10 from a temperature
+* sweep, where the step moves under 1 % from -40 to 85 C
+XREFLVT   REFD  REFG REFS  REFS sky130_fd_pr__nfet_01v8_lvt W=10 L=4  ad=2.9   as=2.9   pd=20.58 ps=20.58
 
-XU4_0A   BIT4   VBN UM4_0   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_0B   UM4_0  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_1A   BIT4   VBN UM4_1   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_1B   UM4_1  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_2A   BIT4   VBN UM4_2   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_2B   UM4_2  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_3A   BIT4   VBN UM4_3   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_3B   UM4_3  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_4A   BIT4   VBN UM4_4   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_4B   UM4_4  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_5A   BIT4   VBN UM4_5   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_5B   UM4_5  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_6A   BIT4   VBN UM4_6   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_6B   UM4_6  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_7A   BIT4   VBN UM4_7   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_7B   UM4_7  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_8A   BIT4   VBN UM4_8   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_8B   UM4_8  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_9A   BIT4   VBN UM4_9   VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_9B   UM4_9  VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_10A  BIT4   VBN UM4_10  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_10B  UM4_10 VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_11A  BIT4   VBN UM4_11  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_11B  UM4_11 VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_12A  BIT4   VBN UM4_12  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_12B  UM4_12 VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_13A  BIT4   VBN UM4_13  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_13B  UM4_13 VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_14A  BIT4   VBN UM4_14  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_14B  UM4_14 VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_15A  BIT4   VBN UM4_15  VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU4_15B  UM4_15 VBN VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 11.4 Mohm in ten segments carries 11.5 nA
+XREFRES0  REFS  RM1   VSS  sky130_fd_pr__res_high_po W=0.35 L=1144.08
+XREFRES1  RM1   RM2   VSS  sky130_fd_pr__res_high_po W=0.35 L=1144.08
+XREFRES2  RM2   RM3   VSS  sky130_fd_pr__res_high_po W=0.35 L=1144.08
+XREFRES3  RM3   RM4   VSS  sky130_fd_pr__res_high_po W=0.35 L=1144.08
+XREFRES4  RM4   RM5   VSS  sky130_fd_pr__res_high_po W=0.35 L=1144.08
+XREFRES5  RM5   RM6   VSS  sky130_fd_pr__res_high_po W=0.35 L=1144.08
+XREFRES6  RM6   RM7   VSS  sky130_fd_pr__res_high_po W=0.35 L=1144.08
+XREFRES7  RM7   RM8   VSS  sky130_fd_pr__res_high_po W=0.35 L=1144.08
+XREFRES8  RM8   RM9   VSS  sky130_fd_pr__res_high_po W=0.35 L=1144.08
+XREFRES9  RM9   VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=1144.08
+
+* top mirror, four units to two, W and L four times a PTAT unit's for a
+* quarter of its threshold spread
+XREFTOP0  REFD  REFD VDD   VDD  sky130_fd_pr__pfet_01v8     W=4  L=16 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XREFTOP1  REFD  REFD VDD   VDD  sky130_fd_pr__pfet_01v8     W=4  L=16 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XREFTOP2  REFD  REFD VDD   VDD  sky130_fd_pr__pfet_01v8     W=4  L=16 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XREFTOP3  REFD  REFD VDD   VDD  sky130_fd_pr__pfet_01v8     W=4  L=16 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XREFCOPY0 VBT   REFD VDD   VDD  sky130_fd_pr__pfet_01v8     W=4  L=16 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XREFCOPY1 VBT   REFD VDD   VDD  sky130_fd_pr__pfet_01v8     W=4  L=16 ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* unit gate from four unit stacks in parallel, so the units copy the
+* reference at their own W/L
+XREFSINK0A VBT     VBT SM0     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFSINK0B SM0     VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFSINK1A VBT     VBT SM1     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFSINK1B SM1     VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFSINK2A VBT     VBT SM2     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFSINK2B SM2     VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFSINK3A VBT     VBT SM3     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFSINK3B SM3     VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* 1.42 nA each from VBT, two devices in series a unit. Larger units match
+* better, but their gates load VBT, which recovers from a code change in
+* about 60 us as drawn and in 300 us at four times the area.
+XU0_0A     BIT0    VBT UM0_0   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU0_0B     UM0_0   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XU1_0A     BIT1    VBT UM1_0   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1_0B     UM1_0   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1_1A     BIT1    VBT UM1_1   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1_1B     UM1_1   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XU2_0A     BIT2    VBT UM2_0   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_0B     UM2_0   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_1A     BIT2    VBT UM2_1   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_1B     UM2_1   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_2A     BIT2    VBT UM2_2   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_2B     UM2_2   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_3A     BIT2    VBT UM2_3   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2_3B     UM2_3   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XU3_0A     BIT3    VBT UM3_0   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_0B     UM3_0   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_1A     BIT3    VBT UM3_1   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_1B     UM3_1   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_2A     BIT3    VBT UM3_2   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_2B     UM3_2   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_3A     BIT3    VBT UM3_3   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_3B     UM3_3   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_4A     BIT3    VBT UM3_4   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_4B     UM3_4   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_5A     BIT3    VBT UM3_5   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_5B     UM3_5   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_6A     BIT3    VBT UM3_6   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_6B     UM3_6   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_7A     BIT3    VBT UM3_7   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3_7B     UM3_7   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XU4_0A     BIT4    VBT UM4_0   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_0B     UM4_0   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_1A     BIT4    VBT UM4_1   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_1B     UM4_1   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_2A     BIT4    VBT UM4_2   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_2B     UM4_2   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_3A     BIT4    VBT UM4_3   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_3B     UM4_3   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_4A     BIT4    VBT UM4_4   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_4B     UM4_4   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_5A     BIT4    VBT UM4_5   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_5B     UM4_5   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_6A     BIT4    VBT UM4_6   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_6B     UM4_6   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_7A     BIT4    VBT UM4_7   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_7B     UM4_7   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_8A     BIT4    VBT UM4_8   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_8B     UM4_8   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_9A     BIT4    VBT UM4_9   VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_9B     UM4_9   VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_10A    BIT4    VBT UM4_10  VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_10B    UM4_10  VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_11A    BIT4    VBT UM4_11  VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_11B    UM4_11  VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_12A    BIT4    VBT UM4_12  VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_12B    UM4_12  VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_13A    BIT4    VBT UM4_13  VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_13B    UM4_13  VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_14A    BIT4    VBT UM4_14  VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_14B    UM4_14  VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_15A    BIT4    VBT UM4_15  VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4_15B    UM4_15  VBT VSS     VSS  sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * magnitude switches
 XSW0    DAC  TRIM0 BIT0 VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -175,5 +247,7 @@ cw_vthr  VTHR  VSS 3f
 cw_o1    O1    VSS 1f
 cw_o2    O2    VSS 1f
 cw_dac   DAC   VSS 3f
+cw_vbt   VBT   VSS 3f
+cw_refd  REFD  VSS 2f
 
 .ends

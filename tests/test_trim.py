@@ -114,11 +114,22 @@ def test_search_log_missing(tmp_path):
         trim.read_log(tmp_path, "search")
 
 
-def test_search_deck_sets_every_code():
+def test_search_deck_scans_every_code():
     deck = trim.search_deck("* header", "* cells")
-    assert deck.count("reset") == 63
+    assert deck.count("print din_ratio") == 63
     assert "XCMP   VDD VSS VOAMP VBN RATE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DIN comparator" in deck
-    assert "alterparam b5=1\nalterparam b4=1\nalterparam b3=1" in deck
+    reads = [float(line.split("at=")[1]) for line in deck.splitlines()
+             if line.startswith("meas tran din_level")]
+    assert reads == sorted(reads) and len(set(reads)) == 63
+
+
+def test_scan_pins_follow_the_codes():
+    pins = {line.split()[0]: line for line in trim.scan_pins().splitlines()}
+    sign = pins["VTRIM5"].split("PWL(")[1].rstrip(")").split()
+    change = trim.CODE_TIME + 30 * trim.SETTLE
+    assert sign == ["0", "{1", "*", "vdd}", f"{change:.6g}", "{1", "*", "vdd}",
+                    f"{change + trim.CODE_EDGE:.6g}", "{0", "*", "vdd}"]
+    assert pins["VTRIM0"].count("{") == 1 + 2 * 62
 
 
 # ---------------------------------------------------------------------------
@@ -192,3 +203,64 @@ def test_measured_step_refuses_a_swapped_sign():
         trim.measured_step_mv({2: -1.0, 6: 7.0}, 2, 6)
     with pytest.raises(ValueError):
         trim.measured_step_mv({2: 1.0, 6: -7.0}, 6, 2)
+
+
+# ---------------------------------------------------------------------------
+# Step sweep
+# ---------------------------------------------------------------------------
+
+ALL_CODES = range(trim.LOWEST, trim.HIGHEST + 1)
+
+
+def sweep_trips(name):
+    return trim.trips_by_code(case(name), ALL_CODES)
+
+
+def test_steps_known_answer():
+    trips = sweep_trips("trim_steps_uniform.log")
+    assert trips[0] == pytest.approx(3.0)
+    assert trim.code_steps_mv(trips) == pytest.approx([2.1] * 62)
+    assert trim.step_error_pct(trips) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("name", ["trim_steps_low_worst.log", "trim_steps_high_worst.log"])
+def test_steps_worst_in_both_orders(name):
+    trips = sweep_trips(name)
+    assert trim.step_error_pct(trips) == pytest.approx(15.0)
+
+
+def test_steps_catch_a_halved_range():
+    trips = {code: value / 2 for code, value in sweep_trips("trim_steps_uniform.log").items()}
+    assert trim.step_error_pct(trips) == pytest.approx(47.5)
+
+
+@pytest.mark.parametrize("name", ["trim_steps_missing_code.log", "trim_steps_missed_window.log"])
+def test_steps_refuse_bad_logs(name):
+    with pytest.raises(spice.SimulationError):
+        sweep_trips(name)
+
+
+def test_steps_deck_sweeps_every_code():
+    deck = trim.steps_deck("* header", "* cells", 1.8)
+    assert deck.count("meas dc shift_trip when v(XCMP.O1)=$o1_level") == 63
+    assert "EHOLD  XCMP.VTHR 0    VCM 0 1" in deck
+    assert deck.index("let trip_code = -31") < deck.index("let trip_code = 31")
+
+
+def test_pin_levels_follow_the_code():
+    assert trim.pin_levels(-5, 1.8).splitlines() == [
+        "alter @VTRIM5[dc] = 1.8", "alter @VTRIM4[dc] = 0", "alter @VTRIM3[dc] = 0",
+        "alter @VTRIM2[dc] = 1.8", "alter @VTRIM1[dc] = 0", "alter @VTRIM0[dc] = 1.8"]
+
+
+@pytest.mark.parametrize("level, end", [(0, trim.LOWEST), (1, trim.HIGHEST)])
+def test_untrimmable_part_keeps_the_end_code(level, end):
+    with pytest.raises(trim.Untrimmable) as raised:
+        trim.zero_from_levels({code: level for code in ALL_CODES})
+    assert raised.value.code == end
+
+
+def test_locate_deck_sweeps_the_asked_codes():
+    deck = trim.locate_deck("* header", "* cells", 1.8, [0, -31])
+    assert deck.count("meas dc shift_trip when v(DIN)=0.9 cross=1") == 2
+    assert deck.index("let trip_code = 0") < deck.index("let trip_code = -31")
