@@ -163,6 +163,16 @@ scales the kit's mismatch draw to the group's whole area, so a merged
 device keeps the spread of its fingers' mean. Every capacitor of the
 extraction is kept.
 
+2.12 Pin capacitance of the first drawn core
+--------------------------------------------
+
+The first drawn array put 354.5 fF on the RF pin at ss, over the 350 fF
+limit, most of it the pump capacitors' bottom plates and the RF trunks run
+beside every row. The pumps moved to the second MIM layer (cap_mim_m3_2),
+whose bottom plate sits higher over the substrate, and the array's rows
+were mirrored so that neighbouring rows share one RF trunk. The extracted
+core now gives 320, 330 and 308 fF at tt, ss and ff.
+
 3. Clock recovery
 =================
 
@@ -240,6 +250,61 @@ comparator pair's sources and Cin and Cf were made smaller, which gives
 43.5 kHz at tt. At ss the bba alone reaches 37.9 kHz, about 4.2 us, which
 uses the whole of the 4 us baseband budget. The rx benches still wake at ss.
 
+4.4 Input paths held by gmin
+----------------------------
+
+The first cut returned XP and XN to their DC levels through off pfet
+pseudo-resistors near 8 fS at tt, so the high-pass corner was the solver's
+gmin (0.054 Hz at tt, 0.003 Hz at ss). Each input now returns through
+subthreshold nfets in their own p-wells whose gate sits one reference Vgs
+above the node's DC level. The reference is eight short units at 1/24 of a
+0.54 nA sink, held in saturation by a follower that drives their gate. The
+XP path is two reference units in series, and the XN path is 1/26 of its
+conductance so that R Cf on XN matches R (Cin + Cf) on XP. The corner is
+now 34, 37 and 94 Hz at tt, ss and ff (bba_loop), well below the 1 kb/s
+Manchester band.
+
+4.5 Input paths after the supply ramp
+-------------------------------------
+
+The supply ramp couples XP up to 0.3 V above VCM, the direction in which an
+nfet path carries only its saturated twin current, and the bba took about
+100 ms to return. Two pfet pull-ups hold both path gates at VDD for the first
+3 ms after power-up, set by a mirror unit charging a MIM capacitor, so both
+paths conduct in either direction while the bias settles. The bba inputs
+settle in 9.4, 8.9 and 6.4 ms at tt, ss and ff (powerup bench).
+
+4.6 Packet rectified by the XN path
+-----------------------------------
+
+With the XN path's gate one reference Vgs above VCM, the path conducted
+exponentially whenever VOAMP fell below XN, as every carrier chip makes it
+do, and only its twin current the other way. At ss and -40 dBm it rectified
+each chip and walked VOAMP's idle level into the top rail within one packet,
+so VTHR followed a clipped signal. The same asymmetry left VOAMP 70 mV high
+20 ms after a -20 dBm burst, so DIN was already high when the next packet
+came and the burst case failed at tt. A diode clamp from VOAMP to XN did not
+help, since it conducts only a threshold above XN. The XN path's gate now
+comes from a copy of the reference loop whose units sit on VOAMP, and its
+two capacitors return to VOAMP so that the gate follows VOAMP's chip edges.
+The path then carries at most its twin current while VOAMP is below XN and
+returns any excursion above idle exponentially. The path's p-well sits at
+VOAMP, since a well at XN put the bootstrapped gate's capacitance across Cf
+and cut the gain from 25.6 to 22.1 dB. After the burst, VOAMP is now within
+5 mV of idle at the packet, and the packet is detected at tt and ss.
+
+4.7 Bandwidth lost to the comparator's gates
+--------------------------------------------
+
+The closed-loop bandwidth fell from 43.5 kHz (note 4.3) to 17 kHz at tt as
+the comparator's input pair grew to W=3.335 L=4 and the threshold pair kept
+W=2.816 L=8, both gates on VOAMP. The comparator pair is now L=2 at the
+same gm/ID, and the threshold pair is sized for a 2 mV sigma, which the
+trim takes out with the rest of the offset. The bandwidth is 58 and 65 kHz
+at tt and ff. At ss the response dips to 21.8 dB near 16 kHz before its
+roll-off near 60 kHz, so the bench's -3 dB point reads 7.7 kHz there, while
+a 1 mV step settles to 97 % in 10 us.
+
 5. Comparator
 =============
 
@@ -262,9 +327,8 @@ correction across the res_high_po source resistors is PTAT too. To show it,
 scratch copy. The part trimmed at 27 C to code 20 kept 7.9 mV of idle margin
 at 27 C, 3.6 mV at -40 C and 11.5 mV at 85 C. With the offset of the other
 sign (code -9) the hot margin fell to 3.0 mV. The 30 mismatch samples, whose
-offsets are small, keep at least 5.3 mV at both ends. Trim currents derived
-from a temperature-independent voltage across the same resistor type are
-the fix, and are not built yet.
+offsets are small, keep at least 5.3 mV at both ends. Note 5.6 gives the
+fix.
 
 5.3 Threshold time constant short
 ---------------------------------
@@ -297,6 +361,58 @@ whose step was 1.6 or 2.5 mV. The operating point is now solved at code -31
 with the code applied in the transient, and the sweep is centred on each
 part's measured step.
 
+5.6 Trim current from a temperature-independent voltage
+-------------------------------------------------------
+
+The trim current is now the gate-voltage difference of a regular and a
+low-Vt nfet, at about 1.7:1 in current density, across 11.4 MOhm of
+res_high_po. The threshold difference falls with temperature about as fast
+as the density term rises, and the low-Vt width was set by a temperature
+sweep where the step moves under 1 % from -40 to 85 C. Each step is then
+that voltage times the ratio of two res_high_po. Over 30 samples at tt the
+held idle code keeps 7.5 mV or more at -40 C and 4.4 mV or more at 85 C,
+against 5.3 and 5.7 mV with the PTAT units.
+
+5.7 VTHR slow after power-up
+----------------------------
+
+VTHR starts at 0 V and its tail slews the 20 pF at about 15 V/s, which took
+57 ms at ss. For about 7 ms after the supply ramp, a MIM capacitor from VDD
+holds the gate of a switch high, which adds one VBN unit to the tail, and
+eight long VBN devices in series then drain that gate. A ramp slower than a
+few ms gives no boost. VTHR settles in 44, 46 and 24 ms at tt, ss and ff.
+
+5.8 Trim step over mismatch
+---------------------------
+
+Each code's step is a sum of binary-weighted unit currents times the source
+resistor, so the unit currents' mismatch shows at the major carries. Three
+builds were measured on 30 fixed-seed samples at tt, 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Build
+     - Worst step error
+     - Samples outside 10 %
+   * - Units of two W=1 L=20 devices in series from VBN, first cut
+     - 38.5 % (sample 26)
+     - not recorded
+   * - The same units, with the PTAT mirrors built from units (note 1.4)
+     - 34.0 % (sample 15)
+     - 23 of 30
+   * - Units from the temperature-independent trim current (note 5.6),
+       steps from one DC sweep a code
+     - 17.9 % (sample 28)
+     - 21 of 30
+
+The nominal part is within 2.6 %. The worst steps sit at the carries into
+the two upper bits, where 8 or 16 unit copies at about 1.4 nA switch
+against the lower ones. Larger units match better, but their gates load the
+unit gate node VBT, which recovers from a code change in about 60 us as
+drawn and in about 300 us at four times the area. The row stays open.
+
 6. Logic and simulation
 =======================
 
@@ -322,3 +438,136 @@ ngspice prints "Dynamic gmin stepping failed" before trying true gmin
 stepping, which then completes. The log reader accepts a failed aid only
 where a later aid completes, and voids any run that falls back to a
 transient operating point.
+
+7. Whole receiver
+=================
+
+7.1 No wake at ss and -40 dBm
+-----------------------------
+
+With every node biased by the circuit and gmin at 1e-15, rx_corners at ss
+(1.62 V, -40 dBm, 8.192 kb/s) stopped waking on its matching packets. At
+this level the bba clips between about 0.18 V and its idle level, a swing
+of 0.45 V, and the threshold transconductor slews its 20 pF at a few tenths
+of a volt a millisecond, so VTHR stays within about 30 mV of idle for the
+whole packet. Each carrier-off edge then crosses the threshold only when
+VOAMP has returned to within about 15 mV of idle, 20 to 23 us after the
+carrier stops with the ladders' 4.9 us pole and the bba in series. DIN's
+high chips grow to 1.15 to 1.45 chips, and the clock recovery, whose
+sample falls 0.75 to 0.8 chip after a rising edge at ss, samples near the
+end of the shortened low chips. Three builds were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 30
+
+   * - Build
+     - Wakes of 2
+     - DIN chip widths
+   * - bba inputs on nfet paths gated one reference Vgs above VCM
+       (note 4.4)
+     - 1
+     - 0.95 to 1.14, with VOAMP's idle level walked into the top rail
+   * - XN path gated from VOAMP (note 4.6)
+     - 0
+     - first chip 1.35 to 1.45, later high chips 1.14 to 1.24
+   * - comparator and threshold pairs smaller, bba at 58 kHz (note 4.7)
+     - 0
+     - first chip 1.30 to 1.37, later high chips 1.14 to 1.24
+
+The same build wakes once on each matching packet at tt and ff and stays
+silent on the two-error packet at every corner. A threshold that reaches
+the middle of a clipped swing within a few chips needs a transconductor
+with a wider linear range than the 2 n Vt of a plain subthreshold pair, for
+example a degenerated pair, or a faster front end. Neither is built, and
+the row stays open.
+
+8. Corner crossings
+===================
+
+The sign-off command ran each block's shortest bench once, as ``make
+crossings`` does, outside CI, on the nominal part at four corners beyond the
+locked ones. The table below gives
+what the runs printed. The ptat, rin and cdr runs used this revision's
+blocks. The bba, threshold, threshold loop and trim runs were repeated
+after the comparator and bba changes of notes 4.6 and 4.7, and those are
+the figures shown. The Rin figures are from the extracted core, all other
+figures from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, -40 C, 1.98 V, high passives
+     - ff, 85 C, 1.62 V, low passives
+     - ss, -40 C, 1.62 V, low passives
+     - ff, 85 C, 1.98 V, high passives
+   * - PTAT settling from a 10 us ramp, us
+     - 14.5
+     - 11.0
+     - 12.8
+     - 13.0
+   * - Rin drift over -40 to 85 C, %
+     - 2.30
+     - 3.84
+     - 2.80
+     - 3.20
+   * - Pin capacitance, fF
+     - 327.8
+     - 308.7
+     - 323.6
+     - 312.3
+   * - bba loop phase margin, deg
+     - 108.2
+     - 111.9
+     - 96.6
+     - 110.3
+   * - bba high-pass corner, Hz
+     - 36.0
+     - 92.5
+     - 69.5
+     - 62.1
+   * - Threshold time constant at 1 kb/s, chips
+     - 9.93
+     - 7.75
+     - 6.18
+     - 12.32
+   * - Threshold time constant at 8.192 kb/s, chips
+     - 9.23
+     - 7.53
+     - 5.77 (limit 6)
+     - 12.25
+   * - Threshold loop phase margin, deg
+     - 90.1
+     - 90.2
+     - 90.1
+     - 90.2
+   * - Trimmed offset, mV
+     - 0.19
+     - 0.37
+     - 0.04
+     - 0.56
+   * - Held-code idle margin at -40 / 27 / 85 C, mV
+     - 8.76 / 7.73 / 7.35
+     - 9.10 / 8.61 / 7.35
+     - 9.00 / 8.02 / 7.34
+     - 8.77 / 8.11 / 6.90
+   * - cdr earliest / latest phase at 1 kb/s
+     - 0.455 / 0.571
+     - 0.442 / 0.576
+     - 0.523 / 0.612
+     - 0.492 / 0.581
+   * - cdr earliest / latest phase at 8.192 kb/s
+     - 0.447 / 0.571
+     - 0.427 / 0.571
+     - 0.598 / 0.659
+     - 0.445 / 0.566
+
+Every figure is inside its row's limit except the threshold time constant
+at 8.192 kb/s at ss with low passives, 5.77 chips against at least 6. The
+low res_high_po raises the PTAT current, and with it the transconductor's
+gm, while the low MIM density shrinks its capacitor. It is listed here and not mended, since no locked corner
+pairs slow transistors with low passives. No chip was missed by the clock
+recovery at any crossing.
+

@@ -167,9 +167,10 @@ runs. They are listed in the same form.
        are the solver's gmin, and readiness after power-up takes seconds at
        the default gmin and never comes at the models' own leakage.
      - serious
-     - Each such node gets a subthreshold pseudo-resistor biased from a
-       reference diode, VTHR is precharged during start-up, and every
-       sign-off run sets gmin to 1e-15.
+     - Each coupled gate returns to VG through pfets that are twins of a
+       reference diode, each bba input through nfets one reference Vgs
+       above its DC level, VTHR's tail is raised for about 7 ms after the
+       supply ramp, and every sign-off run sets gmin to 1e-15.
      - readiness row of the power-up bench at every corner, bba_highpass
        (reported), the whole sign-off at gmin 1e-15
    * - 15
@@ -178,7 +179,8 @@ runs. They are listed in the same form.
        Rin and conversion.
      - serious
      - The defined gate bias of case 14, about 40 MOhm, recovers in a few
-       microseconds.
+       microseconds. The bba's XN path takes its gate from VOAMP, so it no
+       longer keeps the charge that the burst moved.
      - burst_detected at tt and ss, burst_gate_offset (reported)
    * - 16
      - At -40 dBm the linear VOAMP step would be 1.14 V, so the agreement
