@@ -18,14 +18,14 @@ def untrimmable(header, netlist, folder, end):
     """Offset at the end code that a part out of the trim range keeps.
 
     Such a part fails offset_trimmed with a figure rather than voiding the
-    run. No step predicts its trips, so a DC sweep centres their ramps."""
+    run. No step predicts where its ramps would cross, so its trips come
+    from DC sweeps with VTHR held."""
     codes = sorted({0, end})
-    centres = trim.locate(header, netlist, folder, TRIM_VDD, codes)
-    absolute = trim.absolute_trips(header, netlist, folder, centres, "absolute")
+    trips = trim.locate(header, netlist, folder, TRIM_VDD, codes)
 
     print(f"zero_code = {end}")
-    print(f"offset_untrimmed_mv = {absolute[0]:.4f}")
-    print(f"offset_trimmed_mv = {abs(absolute[end]):.4f}")
+    print(f"offset_untrimmed_mv = {trips[0]:.4f}")
+    print(f"offset_trimmed_mv = {abs(trips[end]):.4f}")
 
 
 def main():

@@ -430,13 +430,17 @@ def steps(header_text, netlist_text, folder, vdd, name="steps"):
 
 
 def locate_deck(header_text, netlist_text, vdd, codes):
-    """Trip of a few codes from a coarse DC sweep each, to centre their ramps."""
+    """Trip of a few codes from a coarse and a fine DC sweep each."""
     span, coarse = STEP_SPAN_MV * 1e-3, STEP_COARSE_MV * 1e-3
     lines = [dc_bench(header_text, netlist_text, "comparator trip location"),
              ".save v(DIN)", ".control", "set num_threads=1", ""]
     for code in codes:
         lines += [pin_levels(code, vdd),
                   f"dc VSHIFT {-span:.6g} {span:.6g} {coarse:.6g}",
+                  f"meas dc shift_coarse when v(DIN)={vdd / 2:g} cross=1",
+                  f"let fine_low = shift_coarse - {coarse:.6g}",
+                  f"let fine_high = shift_coarse + {coarse:.6g}",
+                  f"dc VSHIFT $&fine_low $&fine_high {coarse / 25:.6g}",
                   f"meas dc shift_trip when v(DIN)={vdd / 2:g} cross=1",
                   f"let trip_code = {code}",
                   "let trip_mv = 1e3 * shift_trip",
