@@ -22,6 +22,9 @@ PAIR_LENGTH      = 2.0        # gate load on VOAMP sets the bba's bandwidth
 MIRROR_GM_ID     = 17.0
 
 TAU_CHIPS        = 10.0       # centre of the 6 to 16 chip window
+BOOST_UNITS      = 2          # VBN units a booster tail, 20 nA
+BOOST_WIDE       = (20.0, 0.35)   # lvt, W/L 57 against the narrow side
+BOOST_NARROW     = (1.0, 1.0)     # lvt, about 140 mV of dead zone
 THRESHOLD_CAP    = 20e-12
 KICK_CAP         = 2e-12      # start-up boost, held for about 7 ms
 KICK_DEPTH       = 8
@@ -103,15 +106,21 @@ def sizes(table):
 
     # threshold transconductor, tau = C 2 n Vt / Itail in weak inversion
     weak_slope = 1 / max(p[2] for p in table[("nfet_01v8", 4.0)])
-    tail = {rate: 2 * weak_slope * THRESHOLD_CAP / (TAU_CHIPS * CHIP[rate]) for rate in CHIP}
-    slow_total = long_current(table, 1.0, SLOW_DEPTH) / tail[0]
+    slow_tail = 2 * weak_slope * THRESHOLD_CAP / (TAU_CHIPS * CHIP[0])
+    slow_total = long_current(table, 1.0, SLOW_DEPTH) / slow_tail
     for index in range(SLOW_DEPTH):
         result[f"XTSLOW{index}"] = (1.0, slow_total / SLOW_DEPTH)
 
-    # fast tail clipped at the longest bin, so RATE=1 runs a little faster
-    fast_total = min(long_current(table, 1.0, 1) / (tail[1] - tail[0]), MAX_LENGTH)
-    result["XTFAST"] = (1.0, fast_total)
-    result["XTRATE"] = SWITCH
+    # booster pairs at 8.192 kb/s, two VBN units a tail; the narrow devices'
+    # currents near balance were read from the threshold bench's tau
+    for side in ("D", "U"):
+        for index in range(BOOST_UNITS):
+            result[f"XB{side}TAIL{index}"] = (UNIT_WIDTH, UNIT_LENGTH)
+        result[f"XB{side}RATE"] = SWITCH
+    result["XBDIN"] = BOOST_WIDE
+    result["XBDTHR"] = BOOST_NARROW
+    result["XBUIN"] = BOOST_NARROW
+    result["XBUTHR"] = BOOST_WIDE
 
     # transconductor pair and mirror sized for a 1 mV pair sigma
     pair_area = 2 * (AVT_NFET / THRESHOLD_OFFSET) ** 2
@@ -120,6 +129,8 @@ def sizes(table):
     result["XTINN"] = (pair_area / THRESHOLD_LENGTH, THRESHOLD_LENGTH)
     result["XTLD"] = (mirror_area / THRESHOLD_MIRROR, THRESHOLD_MIRROR)
     result["XTLO"] = (mirror_area / THRESHOLD_MIRROR, THRESHOLD_MIRROR)
+    result["XBULD"] = result["XTLD"]
+    result["XBULO"] = result["XTLO"]
     side = math.sqrt(THRESHOLD_CAP / MIM_DENSITY) - MIM_GROWTH
     result["XCTHR"] = (side, side)
 

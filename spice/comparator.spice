@@ -21,10 +21,6 @@ XTSLOW8 TS8  VBN   TS9  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  a
 XTSLOW9 TS9  VBN   TS10 VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XTSLOW10 TS10 VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=18.689 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* fast tail, 2.7 nA more while RATE is high
-XTFAST  TT   VBN   TF   VSS  sky130_fd_pr__nfet_01v8 W=1     L=20     ad=0.29  as=0.29  pd=2.58 ps=2.58
-XTRATE  TF   RATE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42  L=0.5    ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 * start-up boost, one VBN unit while KICK is high, so VTHR slews at
 * 0.5 V/ms from power-up instead of 15 V/s
 XTBOOST TB   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1     L=4      ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -49,6 +45,29 @@ XTINP   TM   VOAMP TT   VSS  sky130_fd_pr__nfet_01v8 W=1.408 L=4      ad=0.408 a
 XTINN   VTHR VTHR  TT   VSS  sky130_fd_pr__nfet_01v8 W=1.408 L=4      ad=0.408 as=0.408 pd=3.396  ps=3.396
 XTLD    TM   TM    VDD  VDD  sky130_fd_pr__pfet_01v8 W=2.143 L=8      ad=0.621 as=0.621 pd=4.866  ps=4.866
 XTLO    VTHR TM    VDD  VDD  sky130_fd_pr__pfet_01v8 W=2.143 L=8      ad=0.621 as=0.621 pd=4.866  ps=4.866
+
+* Booster pairs, the transconductor at 8.192 kb/s. At -40 dBm VOAMP swings
+* 0.45 V, several times a plain pair's 2 n Vt linear range, and such a pair
+* slewed VTHR too slowly to leave the idle level within a packet. Each
+* booster pair pits a W/L of 57 against 1, so it is nearly off near balance
+* and turns its 20 nA into VTHR once VOAMP is more than about 140 mV away,
+* down through XBDTHR and up through XBUIN and the mirror. Near balance the
+* two narrow devices' currents set the small-signal tau with the slow tail
+* above, and they cancel but for mismatch. Low-Vt devices keep the tail
+* nodes above 0.1 V with the inputs at 0.5 V at ss.
+XBDTAIL0 BDT  VBN   BDS  VSS  sky130_fd_pr__nfet_01v8     W=1     L=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XBDTAIL1 BDT  VBN   BDS  VSS  sky130_fd_pr__nfet_01v8     W=1     L=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XBDRATE  BDS  RATE  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42  L=0.5  ad=0.122 as=0.122 pd=1.42   ps=1.42
+XBDIN    VDD  VOAMP BDT  VSS  sky130_fd_pr__nfet_01v8_lvt W=20    L=0.35 ad=5.8   as=5.8   pd=40.58  ps=40.58
+XBDTHR   VTHR VTHR  BDT  VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=1    ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+XBUTAIL0 BUT  VBN   BUS  VSS  sky130_fd_pr__nfet_01v8     W=1     L=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XBUTAIL1 BUT  VBN   BUS  VSS  sky130_fd_pr__nfet_01v8     W=1     L=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XBURATE  BUS  RATE  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42  L=0.5  ad=0.122 as=0.122 pd=1.42   ps=1.42
+XBUIN    BUM  VOAMP BUT  VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=1    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XBUTHR   VDD  VTHR  BUT  VSS  sky130_fd_pr__nfet_01v8_lvt W=20    L=0.35 ad=5.8   as=5.8   pd=40.58  ps=40.58
+XBULD    BUM  BUM   VDD  VDD  sky130_fd_pr__pfet_01v8     W=2.143 L=8    ad=0.621 as=0.621 pd=4.866  ps=4.866
+XBULO    VTHR BUM   VDD  VDD  sky130_fd_pr__pfet_01v8     W=2.143 L=8    ad=0.621 as=0.621 pd=4.866  ps=4.866
 
 * 20 pF sets tau near 10 chips at both rates
 XCTHR   VTHR VSS   sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85
