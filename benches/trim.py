@@ -20,12 +20,24 @@ def untrimmable(header, netlist, folder, end):
     Such a part fails offset_trimmed with a figure rather than voiding the
     run. No step predicts where its ramps would cross, so its trips come
     from DC sweeps with VTHR held."""
-    codes = sorted({0, end})
-    trips = trim.locate(header, netlist, folder, TRIM_VDD, codes)
+    trips = trim.locate(header, netlist, folder, TRIM_VDD, sorted({0, end}))
 
     print(f"zero_code = {end}")
     print(f"offset_untrimmed_mv = {trips[0]:.4f}")
     print(f"offset_trimmed_mv = {abs(trips[end]):.4f}")
+
+
+def unstepped(header, netlist, folder, zero):
+    """Offsets of a part whose trips do not sit where 2 mV steps put them.
+
+    A part whose codes do not step as designed gives no trip inside its
+    ramp windows, so its offsets come from DC sweeps with VTHR held. The
+    margins are not printed, and their rows read not measured."""
+    trips = trim.locate(header, netlist, folder, TRIM_VDD, sorted({0, zero - 1, zero}))
+
+    print(f"zero_code = {zero}")
+    print(f"offset_untrimmed_mv = {trips[0]:.4f}")
+    print(f"offset_trimmed_mv = {trim.best_offset_mv({c: trips[c] for c in (zero - 1, zero)}):.4f}")
 
 
 def main():
@@ -44,10 +56,15 @@ def main():
 
     # absolute trip points around the zero code
     codes = sorted({0, zero - 1, zero, idle})
-    absolute = trim.absolute_trips(header, netlist, folder,
-                                   {code: trim.expected_trip_mv(code, zero) for code in codes},
-                                   "absolute")
-    trim.check_zero(zero, absolute)
+    try:
+        absolute = trim.absolute_trips(header, netlist, folder,
+                                       {code: trim.expected_trip_mv(code, zero) for code in codes},
+                                       "absolute")
+        trim.check_zero(zero, absolute)
+    except (spice.SimulationError, ValueError) as missed:
+        print(f"trim: {missed}", file=sys.stderr)
+        unstepped(header, netlist, folder, zero)
+        return
 
     # idle code held at the temperature ends
     margins = {}
