@@ -24,9 +24,10 @@ A capacitive-feedback amplifier, a continuous comparator with a six-bit
 offset trim, a gated-oscillator clock recovery and the decoder and
 correlator logic follow.
 
-This revision is a first transistor-level cut. Every figure below comes from
-schematic simulation with estimated wire loads. No block is drawn and the
-behavioural model is not built yet.
+In this revision every block is on transistors. The detector's ladder and
+replica core is drawn and every bench simulates it from its extracted
+netlist. All other blocks are simulated from their schematics with
+estimated wire loads, and the behavioural model is not built yet.
 
 2. Pins
 =======
@@ -294,7 +295,7 @@ resistance against temperature, from the same run, are shown below.
 Each row is judged by the sign-off command at the typical, slow (ss, 1.62 V,
 -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors
 and capacitors low) corners. The whole-receiver benches first run a 433 MHz
-large-signal transient of the antenna, the L-match (a 294.8 nH inductor with
+large-signal transient of the antenna, the L-match (a 285.6 nH inductor with
 a Q of 40, no external capacitor because the pin and the 150 fF pad estimate
 already resonate it) and the macro. They then drive a 500 kHz carrier with
 the amplitude that the 433 MHz run delivers to the pin, through the match's
@@ -304,7 +305,26 @@ conservative by the printed substitution loss. The logic runs in ngspice
 through d_cosim with Verilator, and its outputs reach the analog nodes
 through sky130_fd_sc_hd buffers from the kit's transistor netlists.
 
-The following parts are not built or not run yet, and each stands in the
-pending list: the behavioural model and its sensitivity and agreement rows,
-the logic bench, the reset test, the OpenROAD flow, the drawn detector core,
-the planted faults and the crossing runs.
+Every run sets gmin to 1e-15, so no node's level rests on the solver. The
+ladder core passes drc in KLayout and Magic, lvs with Netgen and parasitic
+extraction in its own configuration (signoff/ladder.toml), and a planted
+missing via in one ladder stage fails its lvs. A planted trim fault, both
+sign switches driven from one phase, fails the trimmed offset row. Each
+block's shortest bench was also run once at four corner crossings outside
+CI, slow and cold at 1.98 V, fast and hot at 1.62 V, and each process with
+the opposite passives. The design notes, section 8, give those figures.
+
+The following parts are not built yet, and each stands in the pending list:
+the behavioural model and its sensitivity and agreement rows, the logic
+bench, the reset test, the OpenROAD flow and their two planted faults.
+
+5.1 Drawn core
+--------------
+
+The ladder core is five rows of W=0.42 L=0.5 units. The P and N ladders sit
+mirrored about a middle row of the 36 replica units, so every ladder device
+and the replica share one centre, and dummies close the ends of the widest
+row. layout/ladder.py draws it with gdstk, and layout/plot.py
+renders the picture below from the same GDS.
+
+.. image:: figures/ladder.png

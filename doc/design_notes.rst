@@ -169,8 +169,9 @@ extraction is kept.
 The first drawn array put 354.5 fF on the RF pin at ss, over the 350 fF
 limit, most of it the pump capacitors' bottom plates and the RF trunks run
 beside every row. The pumps moved to the second MIM layer (cap_mim_m3_2),
-whose bottom plate sits higher over the substrate, and the array's rows
-were mirrored so that neighbouring rows share one RF trunk. The extracted
+whose bottom plate sits higher over the substrate, and the second and fifth
+rows of the array were mirrored, so that each P row's RF tracks face an N
+row's with no tap between. The extracted
 core now gives 320, 330 and 308 fF at tt, ss and ff.
 
 3. Clock recovery
@@ -413,6 +414,28 @@ against the lower ones. Larger units match better, but their gates load the
 unit gate node VBT, which recovers from a code change in about 60 us as
 drawn and in about 300 us at four times the area. The row stays open.
 
+5.9 Threshold too slow for a clipped packet
+-------------------------------------------
+
+The threshold transconductor was one pair whose tail grew from 0.31 to 3 nA
+at 8.192 kb/s. Its slew rate and its time constant are tied by the pair's
+linear range, I/C = 2 n Vt / tau, so with tau near 9 chips it moved VTHR by
+about 60 mV over a whole packet whose swing was 0.45 V (note 7.1). The
+8.192 kb/s tail is now two booster pairs, each a W/L of 57 against 1 in
+low-Vt devices with 20 nA from two VBN units. Near balance only their narrow
+devices conduct, about 0.3 nA each, and with the slow tail they give tau of
+10.6, 11.3 and 9.0 chips at tt, ss and ff. Once VOAMP is more than about 140
+mV from VTHR, one pair turns its whole 20 nA into VTHR. In a bba and
+comparator run at ss with a clipped packet, VTHR settles 120 to 160 mV below
+the idle level within about ten chips, where the carrier-off edges cross it
+early in their recovery. A first version
+with a W/L of 10 against 0.105 in regular devices starved its tails at ss,
+where 10 nA through the narrow device needed more gate voltage than the 0.5
+V inputs leave. The boosters are off at 1 kb/s, so the listening power is
+unchanged, and the wide device on VOAMP leaves the bba at 47 and 50 kHz at
+tt and ff. The boosters' residual imbalance is not in the 1 kb/s trim and
+moves VTHR by 0.8 mV at tt and 1.4 mV at ff against the idle margin.
+
 6. Logic and simulation
 =======================
 
@@ -448,14 +471,16 @@ transient operating point.
 With every node biased by the circuit and gmin at 1e-15, rx_corners at ss
 (1.62 V, -40 dBm, 8.192 kb/s) stopped waking on its matching packets. At
 this level the bba clips between about 0.18 V and its idle level, a swing
-of 0.45 V, and the threshold transconductor slews its 20 pF at a few tenths
-of a volt a millisecond, so VTHR stays within about 30 mV of idle for the
-whole packet. Each carrier-off edge then crosses the threshold only when
-VOAMP has returned to within about 15 mV of idle, 20 to 23 us after the
-carrier stops with the ladders' 4.9 us pole and the bba in series. DIN's
-high chips grow to 1.15 to 1.45 chips, and the clock recovery, whose
-sample falls 0.75 to 0.8 chip after a rising edge at ss, samples near the
-end of the shortened low chips. Three builds were run.
+of 0.45 V, and the threshold transconductor, a plain pair whose linear range
+is 2 n Vt, slewed its 20 pF at a few tenths of a volt a millisecond, so VTHR
+stayed within about 30 mV of idle for the whole packet. Each carrier-off
+edge then crossed the threshold only when VOAMP had returned to within about
+15 mV of idle, 20 to 23 us after the carrier stopped with the ladders' 4.9
+us pole and the bba in series. DIN's high chips grew to 1.15 to 1.45 chips,
+and the clock recovery, whose sample falls 0.75 to 0.8 chip after a rising
+edge at ss, sampled the second of two equal low chips after its end. The
+builds below were run at ss, each on the same two matching packets and the
+two-error packet.
 
 .. list-table::
    :header-rows: 1
@@ -474,13 +499,12 @@ end of the shortened low chips. Three builds were run.
    * - comparator and threshold pairs smaller, bba at 58 kHz (note 4.7)
      - 0
      - first chip 1.30 to 1.37, later high chips 1.14 to 1.24
+   * - booster pairs as the 8.192 kb/s transconductor (note 5.9)
+     - 2
+     - first chip 1.23 to 1.27
 
-The same build wakes once on each matching packet at tt and ff and stays
-silent on the two-error packet at every corner. A threshold that reaches
-the middle of a clipped swing within a few chips needs a transconductor
-with a wider linear range than the 2 n Vt of a plain subthreshold pair, for
-example a degenerated pair, or a faster front end. Neither is built, and
-the row stays open.
+With the booster pairs the receiver wakes once on each matching packet at
+tt, ss and ff and stays silent on the two-error packet at every corner.
 
 8. Corner crossings
 ===================
@@ -489,9 +513,10 @@ The sign-off command ran each block's shortest bench once, as ``make
 crossings`` does, outside CI, on the nominal part at four corners beyond the
 locked ones. The table below gives
 what the runs printed. The ptat, rin and cdr runs used this revision's
-blocks. The bba, threshold, threshold loop and trim runs were repeated
-after the comparator and bba changes of notes 4.6 and 4.7, and those are
-the figures shown. The Rin figures are from the extracted core, all other
+blocks. The bba, threshold and threshold loop runs were repeated after the
+booster pairs of note 5.9, and those are the figures shown. The trim runs
+came from the build before the booster pairs, which are off at 1 kb/s
+where the trim bench runs. The Rin figures are from the extracted core, all other
 figures from the schematic.
 
 .. list-table::
@@ -519,30 +544,30 @@ figures from the schematic.
      - 323.6
      - 312.3
    * - bba loop phase margin, deg
-     - 108.2
-     - 111.9
-     - 96.6
-     - 110.3
+     - 106.4
+     - 108.7
+     - 95.7
+     - 107.4
    * - bba high-pass corner, Hz
      - 36.0
-     - 92.5
+     - 92.4
      - 69.5
      - 62.1
    * - Threshold time constant at 1 kb/s, chips
-     - 9.93
-     - 7.75
-     - 6.18
-     - 12.32
+     - 9.94
+     - 7.83
+     - 6.19
+     - 12.47
    * - Threshold time constant at 8.192 kb/s, chips
-     - 9.23
-     - 7.53
-     - 5.77 (limit 6)
-     - 12.25
+     - 11.23
+     - 8.96
+     - 6.75
+     - 14.87
    * - Threshold loop phase margin, deg
+     - 89.9
+     - 90.0
+     - 90.5
      - 90.1
-     - 90.2
-     - 90.1
-     - 90.2
    * - Trimmed offset, mV
      - 0.19
      - 0.37
@@ -564,10 +589,10 @@ figures from the schematic.
      - 0.598 / 0.659
      - 0.445 / 0.566
 
-Every figure is inside its row's limit except the threshold time constant
-at 8.192 kb/s at ss with low passives, 5.77 chips against at least 6. The
-low res_high_po raises the PTAT current, and with it the transconductor's
-gm, while the low MIM density shrinks its capacitor. It is listed here and not mended, since no locked corner
-pairs slow transistors with low passives. No chip was missed by the clock
-recovery at any crossing.
+Every figure is inside its row's limit, and no chip was missed by the clock
+recovery at any crossing. The tightest is the threshold time constant at ss
+with low passives, 6.19 and 6.75 chips against at least 6, where the low
+res_high_po raises the PTAT current, and with it the transconductor's gm,
+while the low MIM density shrinks its capacitor. Before the booster pairs
+it read 5.77 chips at 8.192 kb/s there.
 

@@ -102,8 +102,10 @@ the last sign-off run, with matplotlib. `bash .ci/run` runs what CI runs: the bu
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator with ngspice's
-`vlnggen` script, Python 3.11 with NumPy and pytest, the sky130A kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine.
+`vlnggen` script, Magic, Netgen and KLayout for the drawn core, Python 3.11
+with NumPy, pytest, gdstk and the klayout module (`requirements.txt`), the
+sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed
+on this machine.
 `signoff` is the project's sign-off: its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
@@ -115,6 +117,8 @@ The table below lists where each part lives.
 | Folder | Content |
 |---|---|
 | spice/ | one SPICE subcircuit a block, and the analog top ratwake.spice |
+| layout/ | gdstk script of the drawn ladder core, its finger merger and picture |
+| crossings/ | corner crossings run by `make crossings`, outside CI |
 | rtl/ | the decoder and correlator in SystemVerilog, and its d_cosim wrapper |
 | sizing/ | gm/ID tables swept from the kit and each block's sizes |
 | benches/ | ngspice decks and command benches named by the sign-off rows |
