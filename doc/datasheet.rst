@@ -129,11 +129,14 @@ each corner's process and passives before they measure at the corner.
 ==================
 
 The table below lists every figure that the sign-off run of ``.ci/run``
-measured on a clean clone of this revision (signoff run
-signoff/ratwake.toml). The source of every figure is the schematic. Worst is
-the value nearest its limit over the corners, parameters and mismatch samples
-that the row covers, and Where names that case. Rows of the behavioural
-model, the logic bench and the flow are not measured yet.
+measured on a clean clone of this revision's circuits (signoff run
+signoff/ratwake.toml). Every bench that contains the detector simulates the
+ladder core from its extracted layout, and everything else from the
+schematic. The Status column, written by the sign-off command, reads "on the
+schematic" for all rows. Worst is the value nearest its limit over the
+corners, parameters and mismatch samples that the row covers, and Where
+names that case. Rows of the behavioural model, the logic bench and the flow
+are not measured yet.
 
 .. list-table::
    :header-rows: 1
@@ -165,25 +168,25 @@ model, the logic bench and the flow are not measured yet.
      - met on the schematic
    * - Analog listening power at 1 kb/s with no signal
      - at most 500
-     - 306.6
+     - 345.7
      - nW
      - tt
      - met on the schematic
    * - Input resistance at 433 MHz, largest change from its 27 C value over -40 to 85 C
      - at most 25
-     - 17.394
+     - 3.0556
      - %
-     - ff
+     - ss
      - met on the schematic
    * - Earliest sample, as a fraction of the chip after its start
      - at least 0.25
-     - 0.4121
+     - 0.4131
      -  
      - ff rate=1
      - met on the schematic
    * - Latest sample, as a fraction of the chip after its start
      - at most 0.75
-     - 0.6294
+     - 0.6291
      -  
      - ss rate=1
      - met on the schematic
@@ -195,25 +198,25 @@ model, the logic bench and the flow are not measured yet.
      - met on the schematic
    * - Comparator offset after trim
      - at most 2
-     - 1.1337
+     - 1.0549
      - mV
-     - tt sample 22
+     - tt sample 2
      - met on the schematic
    * - Sigma of the comparator offset before trim (reported)
      - no limit
-     - 3.5642
+     - 6.5174
      - mV
      - tt, sigma of 30 samples
      - measured on the schematic (stretch)
    * - Phase margin of the baseband amplifier loop
      - at least 60
-     - 100.35
+     - 107.75
      - deg
-     - ff
+     - tt
      - met on the schematic
    * - PTAT current within 10% of its final value after the supply reaches 90%
      - at most 1000
-     - 3.3782
+     - 16.515
      - us
      - ss tramp=1e-05
      - met on the schematic
@@ -221,69 +224,204 @@ model, the logic bench and the flow are not measured yet.
      - at least 0.9, at most 1.1
      - 1
      -  
-     - ff tramp=0.01
+     - ss tramp=1e-05
      - met on the schematic
+   * - Input power for a missed-detection ratio of 1e-3 over 10,000 packets
+     - at most -40
+     -  
+     - dBm
+     -  
+     - not measured
+   * - Input power for a missed-detection ratio of 1e-3 at typical and 27 C
+     - at most -49.5
+     -  
+     - dBm
+     -  
+     - not measured (stretch)
+   * - Wake-ups in 10,000 non-matching packets at -40 dBm
+     - at most 0
+     -  
+     -  
+     -  
+     - not measured (stretch)
+   * - Wake-ups in 60 s of noise alone
+     - at most 0
+     -  
+     -  
+     -  
+     - not measured (stretch)
+   * - Baseband amplitude of the model against the transistors
+     - at most 1.5
+     -  
+     - dB
+     -  
+     - not measured
+   * - Failed checks of the self-checking logic bench around the model
+     - at most 0
+     -  
+     -  
+     -  
+     - not measured
+   * - Unknown outputs after reset in Icarus
+     - at most 0
+     -  
+     -  
+     -  
+     - not measured
+   * - Routing violations after the stock OpenROAD flow
+     - at most 0
+     -  
+     -  
+     -  
+     - not measured
+   * - Worst setup slack at the slow corner with a 5% derate
+     - at least 0
+     -  
+     - ns
+     -  
+     - not measured
+   * - Worst hold slack at the slow corner with a 5% derate
+     - at least 0
+     -  
+     - ns
+     -  
+     - not measured
+   * - Worst setup slack at the fast corner with a 5% derate
+     - at least 0
+     -  
+     - ns
+     -  
+     - not measured
+   * - Worst hold slack at the fast corner with a 5% derate
+     - at least 0
+     -  
+     - ns
+     -  
+     - not measured
+   * - Leakage of the logic at the typical corner, from the flow (reported)
+     - no limit
+     -  
+     - nW
+     -  
+     - not measured (stretch)
    * - Threshold time constant at 1 kb/s, in chips
      - at least 6, at most 16
-     - 7.1374
+     - 7.6718
      -  
      - ff
      - met on the schematic
    * - Threshold time constant at 8.192 kb/s, in chips
      - at least 6, at most 16
-     - 6.9533
+     - 9.0284
      -  
      - ff
      - met on the schematic
+   * - Input resistance drift over -40 to 85 C, every mismatch sample
+     - at most 25
+     - 6.4782
+     - %
+     - ss sample 12
+     - met on the schematic
+   * - Spread of the input resistance at 27 C over mismatch, sigma over mean
+     - no limit
+     - 0.08419
+     -  
+     - tt, sigma/mean of 30 samples
+     - measured on the schematic (stretch)
+   * - Phase margin of the threshold follower into its capacitor
+     - at least 60
+     - 89.964
+     - deg
+     - ff rate=1
+     - met on the schematic
    * - Macro capacitance at the RF pin, pad excluded
      - at most 350
-     - 319.06
+     - 329.97
      - fF
      - ss
      - met on the schematic
+   * - Latest sample over mismatch at the slow corner, 8.192 kb/s
+     - at most 0.75
+     - 0.6392
+     -  
+     - ss rate=1 sample 4
+     - met on the schematic
+   * - Earliest sample over mismatch at the fast corner, 8.192 kb/s
+     - at least 0.25
+     - 0.428
+     -  
+     - ff rate=1 sample 4
+     - met on the schematic
    * - Idle margin at -40 C with the 27 C trim code held
      - at least 0
-     - 5.3455
+     - 6.2957
      - mV
-     - tt sample 9
+     - tt sample 10
      - met on the schematic
    * - Idle margin at 85 C with the 27 C trim code held
      - at least 0
-     - 5.7475
+     - 4.8285
      - mV
-     - tt sample 16
+     - tt sample 10
      - met on the schematic
    * - Largest error of a trim step against 2 mV, over all codes at 27 C
      - at most 10
-     - 38.54
+     - 20.785
      - %
-     - tt sample 26
+     - tt sample 21
      - missed on the schematic
    * - Width of the first DIN chip of each packet, in chips
      - no limit
-     - 1.202
+     - 1.128
      -  
      - tt
      - measured on the schematic (stretch)
    * - Ladder output at 500 kHz against 433 MHz for the same pin drive
      - no limit
-     - 18.921
+     - 16.296
      - dB
      - tt
      - measured on the schematic (stretch)
    * - Baseband time constant of the detector ladders
      - no limit
-     - 3.5854
+     - 4.0033
      - us
      - tt
      - measured on the schematic (stretch)
+   * - Time from a 10 us supply ramp until the weak nodes stay within 1 mV of their operating point and DIN stays low
+     - at most 100
+     - 36.59
+     - ms
+     - tt
+     - met on the schematic
+   * - A -40 dBm packet 20 ms after a 2 us burst of -20 dBm gives DIN its first-chip pulse
+     - at least 1
+     - 1
+     -  
+     - tt
+     - met on the schematic
+   * - Worst offset of a coupled ladder gate from VG just before that packet
+     - no limit
+     - 4.868e-07
+     - mV
+     - tt
+     - measured on the schematic (stretch)
+   * - High-pass corner of the baseband amplifier, set by its input DC paths
+     - no limit
+     - 36.479
+     - Hz
+     - tt
+     - measured on the schematic (stretch)
 
-The trim step row is missed under mismatch. The step spreads from 1.6 to
-2.5 mV between samples because the trim unit current and the PTAT current
-spread, while the nominal part is within 10 %.
+
+The trim step row is missed under mismatch. The trim's unit currents spread
+between their copies, and the error collects at the carries into the two
+upper bits, while the nominal part is within 2.6 %. The design notes,
+section 5.8, give the builds tried.
 
 The first packet of the typical whole-receiver run and the detector's input
-resistance against temperature, from the same run, are shown below.
+resistance against temperature, from the same run with the extracted ladder
+core, are shown below.
 
 .. image:: figures/receiver.png
 

@@ -408,7 +408,10 @@ builds were measured on 30 fixed-seed samples at tt, 27 C.
      - 17.9 % (sample 28)
      - 21 of 30
 
-The nominal part is within 2.6 %. The worst steps sit at the carries into
+The final sign-off run of this revision gave 20.8 % (sample 21), 21 of 30
+outside, with the same units. Its samples are drawn anew, since the
+comparator gained the booster pairs of note 5.9. The nominal part is within
+2.6 %. The worst steps sit at the carries into
 the two upper bits, where 8 or 16 unit copies at about 1.4 nA switch
 against the lower ones. Larger units match better, but their gates load the
 unit gate node VBT, which recovers from a code change in about 60 us as

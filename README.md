@@ -29,28 +29,34 @@ decoder and correlator logic follow.
 ## Results
 
 The table below is the `spec/table.md` that `signoff run signoff/ratwake.toml`
-wrote when `.ci/run` ran on a clean clone of this revision's circuits. Every
-figure comes from the schematic, that is transistor-level SPICE with junction
-areas and estimated wire loads. No block is drawn yet, and the behavioural
-model, the logic bench and the flow are not built yet, so their rows read
-"not measured". The run ended SIGNOFF OPEN, with every failure on the pending
-list.
+wrote when `.ci/run` ran on a clean clone of this revision's circuits, with
+an empty HOME, in 943 s on 8 cores, planted faults included. It ended SIGNOFF OPEN,
+with every failure on the pending list, and `signoff/ladder.toml` ended
+SIGNOFF PASS. Every bench that contains the detector simulates the ladder
+core from the netlist that Magic extracted from its drawn layout, with each
+device's parallel fingers merged. These are the Rin, pin capacitance,
+front-end, whole-receiver, idle, power-up and burst rows. The detector's capacitors,
+its gate bias and every other block are simulated from their schematics with
+junction areas and estimated wire loads. The Status column, which the
+sign-off command writes, reads "on the schematic" for all of these rows.
+The behavioural model, the logic bench and the flow are not built yet, so
+their rows read "not measured".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Wakes on a matching 16-bit codeword at 8.192 kb/s and -45 dBm | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Wakes at -40 dBm on a matching 16-bit codeword at 8.192 kb/s | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Stays silent, in the same run, for a codeword one error beyond the threshold | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Analog listening power at 1 kb/s with no signal | at most 500 | 306.6 | nW | tt | 306.6 | 306.6 | met on the schematic |
-| Input resistance at 433 MHz, largest change from its 27 C value over -40 to 85 C | at most 25 | 17.394 | % | ff | 1.3054 | 17.394 | met on the schematic |
-| Earliest sample, as a fraction of the chip after its start | at least 0.25 | 0.4121 |  | ff rate=1 | 0.4121 | 0.5722 | met on the schematic |
-| Latest sample, as a fraction of the chip after its start | at most 0.75 | 0.6294 |  | ss rate=1 | 0.5538 | 0.6294 | met on the schematic |
+| Analog listening power at 1 kb/s with no signal | at most 500 | 345.7 | nW | tt | 345.7 | 345.7 | met on the schematic |
+| Input resistance at 433 MHz, largest change from its 27 C value over -40 to 85 C | at most 25 | 3.0556 | % | ss | 3.0465 | 3.0556 | met on the schematic |
+| Earliest sample, as a fraction of the chip after its start | at least 0.25 | 0.4131 |  | ff rate=1 | 0.4131 | 0.5723 | met on the schematic |
+| Latest sample, as a fraction of the chip after its start | at most 0.75 | 0.6291 |  | ss rate=1 | 0.5536 | 0.6291 | met on the schematic |
 | Chips not sampled exactly once inside their middle half | at most 0 | 0 |  | tt rate=0 | 0 | 0 | met on the schematic |
-| Comparator offset after trim | at most 2 | 1.1337 | mV | tt sample 22 | 0.0173 | 1.1337 | met on the schematic |
-| Sigma of the comparator offset before trim (reported) | no limit | 3.5642 | mV | tt, sigma of 30 samples | 3.5642 | 3.5642 | measured on the schematic (stretch) |
-| Phase margin of the baseband amplifier loop | at least 60 | 100.35 | deg | ff | 100.35 | 110.63 | met on the schematic |
-| PTAT current within 10% of its final value after the supply reaches 90% | at most 1000 | 3.3782 | us | ss tramp=1e-05 | 0 | 3.3782 | met on the schematic |
-| PTAT current at the end of the start-up run over its operating-point value | at least 0.9, at most 1.1 | 1 |  | ff tramp=0.01 | 1 | 1 | met on the schematic |
+| Comparator offset after trim | at most 2 | 1.0549 | mV | tt sample 2 | 0.0203 | 1.0549 | met on the schematic |
+| Sigma of the comparator offset before trim (reported) | no limit | 6.5174 | mV | tt, sigma of 30 samples | 6.5174 | 6.5174 | measured on the schematic (stretch) |
+| Phase margin of the baseband amplifier loop | at least 60 | 107.75 | deg | tt | 107.75 | 115.52 | met on the schematic |
+| PTAT current within 10% of its final value after the supply reaches 90% | at most 1000 | 16.515 | us | ss tramp=1e-05 | 0 | 16.515 | met on the schematic |
+| PTAT current at the end of the start-up run over its operating-point value | at least 0.9, at most 1.1 | 1 |  | ss tramp=1e-05 | 1 | 1 | met on the schematic |
 | Input power for a missed-detection ratio of 1e-3 over 10,000 packets | at most -40 |  | dBm |  |  |  | not measured |
 | Input power for a missed-detection ratio of 1e-3 at typical and 27 C | at most -49.5 |  | dBm |  |  |  | not measured (stretch) |
 | Wake-ups in 10,000 non-matching packets at -40 dBm | at most 0 |  |  |  |  |  | not measured (stretch) |
@@ -64,23 +70,35 @@ list.
 | Worst setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Leakage of the logic at the typical corner, from the flow (reported) | no limit |  | nW |  |  |  | not measured (stretch) |
-| Threshold time constant at 1 kb/s, in chips | at least 6, at most 16 | 7.1374 |  | ff | 7.1374 | 9.9438 | met on the schematic |
-| Threshold time constant at 8.192 kb/s, in chips | at least 6, at most 16 | 6.9533 |  | ff | 6.9533 | 9.3003 | met on the schematic |
-| Macro capacitance at the RF pin, pad excluded | at most 350 | 319.06 | fF | ss | 289.28 | 319.06 | met on the schematic |
-| Idle margin at -40 C with the 27 C trim code held | at least 0 | 5.3455 | mV | tt sample 9 | 5.3455 | 10.421 | met on the schematic |
-| Idle margin at 85 C with the 27 C trim code held | at least 0 | 5.7475 | mV | tt sample 16 | 5.7475 | 9.2604 | met on the schematic |
-| Largest error of a trim step against 2 mV, over all codes at 27 C | at most 10 | 38.54 | % | tt sample 26 | 8.633 | 38.54 | missed on the schematic |
-| Width of the first DIN chip of each packet, in chips | no limit | 1.202 |  | tt | 1.144 | 1.214 | measured on the schematic (stretch) |
-| Ladder output at 500 kHz against 433 MHz for the same pin drive | no limit | 18.921 | dB | tt | 18.323 | 20.826 | measured on the schematic (stretch) |
-| Baseband time constant of the detector ladders | no limit | 3.5854 | us | tt | 3.2989 | 3.5991 | measured on the schematic (stretch) |
+| Threshold time constant at 1 kb/s, in chips | at least 6, at most 16 | 7.6718 |  | ff | 7.6718 | 10.247 | met on the schematic |
+| Threshold time constant at 8.192 kb/s, in chips | at least 6, at most 16 | 9.0284 |  | ff | 9.0284 | 11.307 | met on the schematic |
+| Input resistance drift over -40 to 85 C, every mismatch sample | at most 25 | 6.4782 | % | ss sample 12 | 0.71677 | 6.4782 | met on the schematic |
+| Spread of the input resistance at 27 C over mismatch, sigma over mean | no limit | 0.08419 |  | tt, sigma/mean of 30 samples | 0.08419 | 0.08419 | measured on the schematic (stretch) |
+| Phase margin of the threshold follower into its capacitor | at least 60 | 89.964 | deg | ff rate=1 | 89.964 | 90.98 | met on the schematic |
+| Macro capacitance at the RF pin, pad excluded | at most 350 | 329.97 | fF | ss | 308.2 | 329.97 | met on the schematic |
+| Latest sample over mismatch at the slow corner, 8.192 kb/s | at most 0.75 | 0.6392 |  | ss rate=1 sample 4 | 0.6217 | 0.6392 | met on the schematic |
+| Earliest sample over mismatch at the fast corner, 8.192 kb/s | at least 0.25 | 0.428 |  | ff rate=1 sample 4 | 0.428 | 0.4594 | met on the schematic |
+| Idle margin at -40 C with the 27 C trim code held | at least 0 | 6.2957 | mV | tt sample 10 | 6.2957 | 9.4621 | met on the schematic |
+| Idle margin at 85 C with the 27 C trim code held | at least 0 | 4.8285 | mV | tt sample 10 | 4.8285 | 7.1027 | met on the schematic |
+| Largest error of a trim step against 2 mV, over all codes at 27 C | at most 10 | 20.785 | % | tt sample 21 | 6.865 | 20.785 | missed on the schematic |
+| Width of the first DIN chip of each packet, in chips | no limit | 1.128 |  | tt | 1.102 | 1.269 | measured on the schematic (stretch) |
+| Ladder output at 500 kHz against 433 MHz for the same pin drive | no limit | 16.296 | dB | tt | 12.99 | 19.269 | measured on the schematic (stretch) |
+| Baseband time constant of the detector ladders | no limit | 4.0033 | us | tt | 3.1419 | 4.881 | measured on the schematic (stretch) |
+| Time from a 10 us supply ramp until the weak nodes stay within 1 mV of their operating point and DIN stays low | at most 100 | 36.59 | ms | tt | 26.06 | 36.59 | met on the schematic |
+| A -40 dBm packet 20 ms after a 2 us burst of -20 dBm gives DIN its first-chip pulse | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Worst offset of a coupled ladder gate from VG just before that packet | no limit | 4.868e-07 | mV | tt | 1.901e-07 | 8.991e-07 | measured on the schematic (stretch) |
+| High-pass corner of the baseband amplifier, set by its input DC paths | no limit | 36.479 | Hz | tt | 36.479 | 93.729 | measured on the schematic (stretch) |
 
 The first packet of the typical whole-receiver run is shown below, and the
-detector's input resistance against temperature after it (both from the same
-run, schematic).
+detector's input resistance against temperature after it, both from the same
+run, with the extracted ladder core. The drawn core follows, from
+layout/plot.py.
 
 ![Whole receiver at -45 dBm](doc/figures/receiver.png)
 
 ![Input resistance against temperature](doc/figures/rin.png)
+
+![Drawn ladder core](doc/figures/ladder.png)
 
 ## Commands
 
