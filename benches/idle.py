@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ratwake import cdr, spice, trim  # noqa: E402
+from ratwake import cdr, receiver, spice, trim  # noqa: E402
 
 RATE   = 0
 SETTLE = 3e-3
@@ -20,8 +20,6 @@ SOURCE_RESISTANCE = 13e3
 
 def deck(header, netlist, trim_bits, ctrim_bits, vdd):
     pins = dict(trim_bits, **ctrim_bits, RATE=RATE, EN=0)
-    sources = "\n".join(f"V{name.lower()} {name.lower()} 0 {vdd if level else 0}"
-                        for name, level in pins.items())
     return f"""* ratwake listening power
 {header}
 {netlist}
@@ -32,17 +30,13 @@ def deck(header, netlist, trim_bits, ctrim_bits, vdd):
 
 Vdd     vdd 0 {vdd}
 Rsource rf  0 {SOURCE_RESISTANCE:g}
-{sources}
+{receiver.held_pins(pins, vdd)}
 
 * ---------------------------------------------------------------------------
 * DUT
 * ---------------------------------------------------------------------------
 
-xdut vdd 0 rf rate en trim5 trim4 trim3 trim2 trim1 trim0
-+ ctrim3 ctrim2 ctrim1 ctrim0 din clk ddin ratwake
-Cdin  din  0 5f
-Cclk  clk  0 5f
-Cddin ddin 0 5f
+{receiver.dut()}
 
 * ---------------------------------------------------------------------------
 * Measures

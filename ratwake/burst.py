@@ -111,8 +111,6 @@ def detected(time, din, vdd, start, chip):
 # ---------------------------------------------------------------------------
 
 def _receiver(header, netlist, pins, vdd):
-    sources = "\n".join(f"V{name.lower()} {name.lower()} 0 {vdd if level else 0}"
-                        for name, level in pins.items())
     return f"""{header}
 * The default reltol lets the coupled ladder gates drift under a carrier.
 .option reltol=1e-4
@@ -120,13 +118,9 @@ def _receiver(header, netlist, pins, vdd):
 {spice.parent_includes()}
 Vdd  vdd_source 0 {vdd}
 Rdd  vdd_source vdd 1
-{sources}
+{receiver.held_pins(pins, vdd)}
 
-xdut vdd 0 rf rate en trim5 trim4 trim3 trim2 trim1 trim0
-+ ctrim3 ctrim2 ctrim1 ctrim0 din clk ddin ratwake
-Cdin  din  0 5f
-Cclk  clk  0 5f
-Cddin ddin 0 5f
+{receiver.dut()}
 """
 
 

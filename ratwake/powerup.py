@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from ratwake import frontend, spice
+from ratwake import frontend, receiver, spice
 
 # ---------------------------------------------------------------------------
 # Run settings
@@ -97,11 +97,7 @@ cpad      rf 0 {frontend.PAD_CAP_F:.6g}
 * DUT
 * ---------------------------------------------------------------------------
 
-xdut vdd 0 rf rate en trim5 trim4 trim3 trim2 trim1 trim0
-+ ctrim3 ctrim2 ctrim1 ctrim0 din clk ddin ratwake
-Cdin  din  0 5f
-Cclk  clk  0 5f
-Cddin ddin 0 5f
+{receiver.dut()}
 
 * ---------------------------------------------------------------------------
 * Operating point, then power-up

@@ -40,6 +40,25 @@ class Setting:
 
 
 # ---------------------------------------------------------------------------
+# Macro and its pins
+# ---------------------------------------------------------------------------
+
+def dut():
+    """The macro, its outputs loaded as the logic's inputs load them."""
+    return f"""xdut vdd 0 rf rate en trim5 trim4 trim3 trim2 trim1 trim0
++ ctrim3 ctrim2 ctrim1 ctrim0 din clk ddin ratwake
+Cdin  din  0 {LOGIC_INPUT_LOAD}
+Cclk  clk  0 {LOGIC_INPUT_LOAD}
+Cddin ddin 0 {LOGIC_INPUT_LOAD}"""
+
+
+def held_pins(pins, vdd):
+    """Logic pins held at a rail, for runs with no logic beside the macro."""
+    return "\n".join(f"V{name.lower()} {name.lower()} 0 {vdd if level else 0}"
+                     for name, level in pins.items())
+
+
+# ---------------------------------------------------------------------------
 # Kit cells
 # ---------------------------------------------------------------------------
 
@@ -141,11 +160,7 @@ Rsource   carrier rf {setting.source_resistance:.6g}
 * DUT
 * ---------------------------------------------------------------------------
 
-xdut vdd 0 rf rate en trim5 trim4 trim3 trim2 trim1 trim0
-+ ctrim3 ctrim2 ctrim1 ctrim0 din clk ddin ratwake
-Cdin  din  0 {LOGIC_INPUT_LOAD}
-Cclk  clk  0 {LOGIC_INPUT_LOAD}
-Cddin ddin 0 {LOGIC_INPUT_LOAD}
+{dut()}
 
 * ---------------------------------------------------------------------------
 * Logic
