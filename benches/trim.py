@@ -14,30 +14,19 @@ COLD      = -40
 HOT       = 85
 
 
-def untrimmable(header, netlist, folder, end):
-    """Offset at the end code that a part out of the trim range keeps.
+def dc_offsets(header, netlist, folder, zero, held):
+    """Offsets from DC sweeps with VTHR held, for parts the ramps miss.
 
-    Such a part fails offset_trimmed with a figure rather than voiding the
-    run. No step predicts where its ramps would cross, so its trips come
-    from DC sweeps with VTHR held."""
-    trips = trim.locate(header, netlist, folder, TRIM_VDD, sorted({0, end}))
-
-    print(f"zero_code = {end}")
-    print(f"offset_untrimmed_mv = {trips[0]:.4f}")
-    print(f"offset_trimmed_mv = {abs(trips[end]):.4f}")
-
-
-def unstepped(header, netlist, folder, zero):
-    """Offsets of a part whose trips do not sit where 2 mV steps put them.
-
-    A part whose codes do not step as designed gives no trip inside its
-    ramp windows, so its offsets come from DC sweeps with VTHR held. The
-    margins are not printed, and their rows read not measured."""
-    trips = trim.locate(header, netlist, folder, TRIM_VDD, sorted({0, zero - 1, zero}))
+    A part out of the trim range, or whose codes do not step as designed,
+    gives no trip inside its ramp windows. It still fails offset_trimmed
+    with a figure rather than voiding the run. held lists the codes it
+    could be left at. The margins are not printed, and their rows read not
+    measured."""
+    trips = trim.locate(header, netlist, folder, TRIM_VDD, sorted({0, *held}))
 
     print(f"zero_code = {zero}")
     print(f"offset_untrimmed_mv = {trips[0]:.4f}")
-    print(f"offset_trimmed_mv = {trim.best_offset_mv({c: trips[c] for c in (zero - 1, zero)}):.4f}")
+    print(f"offset_trimmed_mv = {trim.best_offset_mv({c: trips[c] for c in held}):.4f}")
 
 
 def main():
@@ -50,7 +39,7 @@ def main():
         zero = trim.search(header, netlist, folder)
     except trim.Untrimmable as part:
         print(f"trim: {part}", file=sys.stderr)
-        untrimmable(header, netlist, folder, part.code)
+        dc_offsets(header, netlist, folder, part.code, (part.code,))
         return
     idle = trim.idle_code(zero)
 
@@ -63,7 +52,7 @@ def main():
         trim.check_zero(zero, absolute)
     except (spice.SimulationError, ValueError) as missed:
         print(f"trim: {missed}", file=sys.stderr)
-        unstepped(header, netlist, folder, zero)
+        dc_offsets(header, netlist, folder, zero, (zero - 1, zero))
         return
 
     # idle code held at the temperature ends
