@@ -205,24 +205,38 @@ xload_n   vedn 0 {LADDER_LOAD}
 """
 
 
-def carrier_deck(header_text, netlist_text, power_dbm, stop, save_from=0.0):
-    """433 MHz from the antenna through the L-match and pad to the pin."""
+def carrier_source(power_dbm, delay=0.0):
+    """Antenna source value, a sine from zero phase at the delay."""
+    amplitude = antenna_amplitude(power_dbm)
+    if delay:
+        return f"dc 0 sin(0 {amplitude:.6g} {CARRIER_HZ:g} {delay:.9g})"
+    return f"dc 0 sin(0 {amplitude:.6g} {CARRIER_HZ:g})"
+
+
+def match_network(source):
+    """Antenna, L-match and pad from the antenna source to the pin."""
     inductor_loss = 2 * math.pi * CARRIER_HZ * MATCH_INDUCTOR_H / INDUCTOR_Q
-    return f"""* 433 MHz front end at {power_dbm:g} dBm
-{_macro(header_text, netlist_text)}
-* antenna and L-match
-vantenna  antenna 0 dc 0 sin(0 {antenna_amplitude(power_dbm):.6g} {CARRIER_HZ:g})
+    return f"""* antenna and L-match
+vantenna  antenna 0 {source}
 rantenna  antenna match1 {ANTENNA_OHM:g}
 rinductor match1 match2 {inductor_loss:.6g}
 linductor match2 pad {MATCH_INDUCTOR_H:.6g}
 cpad      pad 0 {PAD_CAP_F:.6g}
 vprobe    pad pin dc 0
+"""
 
+
+def carrier_deck(header_text, netlist_text, power_dbm, stop, save_from=0.0,
+                 step=CARRIER_STEP):
+    """433 MHz from the antenna through the L-match and pad to the pin."""
+    return f"""* 433 MHz front end at {power_dbm:g} dBm
+{_macro(header_text, netlist_text)}
+{match_network(carrier_source(power_dbm))}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pin) i(vprobe) v(vedp) v(vedn)
-tran {CARRIER_STEP:g} {stop:g} {save_from:g} {CARRIER_STEP:g}
+tran {step:g} {stop:g} {save_from:g} {step:g}
 let ladder = v(vedp) - v(vedn)
 wrdata carrier.txt v(pin) i(vprobe) ladder
 .endc
@@ -253,11 +267,12 @@ wrdata substitute.txt ladder
 # Runs
 # ---------------------------------------------------------------------------
 
-def measure_carrier(power_dbm, header_text, netlist_text, folder, stop, save_from=0.0):
+def measure_carrier(power_dbm, header_text, netlist_text, folder, stop, save_from=0.0,
+                    step=CARRIER_STEP):
     """Pin amplitude, Rin, pin capacitance and ladder output at 433 MHz."""
     folder = Path(folder)
     name = f"carrier_{abs(power_dbm):g}dbm"
-    deck = carrier_deck(header_text, netlist_text, power_dbm, stop, save_from)
+    deck = carrier_deck(header_text, netlist_text, power_dbm, stop, save_from, step)
     spice.run(deck, folder / name, name)
     time, columns = read_columns(folder / name / "carrier.txt", ["v(pin)", "i(vprobe)", "ladder"])
 

@@ -1,0 +1,115 @@
+// ---------------------------------------------------------------------------
+// bba_model.sv  Baseband amplifier with its noise and swing
+// ---------------------------------------------------------------------------
+
+module bba_model (
+    input  logic   tick,
+    input  logic   noise_on,
+    input  longint seed,
+    input  real    ladder,
+    output real    voamp
+);
+
+    import model_pkg::*;
+
+    localparam real TWO_PI = 6.283185307179586;
+    localparam int  POLES  = 8;
+
+    real    gain;
+    real    highpass_share;
+    real    lowpass_share;
+    real    idle;
+    real    lowest;
+    real    highest;
+    real    white_sigma;
+    real    pole_hz      [$];
+    real    pole_density [$];
+    int     poles;
+    real    pole_keep    [POLES];
+    real    pole_sigma   [POLES];
+    real    pole_state   [POLES];
+    int     pole_every   [POLES];
+    int     pole_count   [POLES];
+    real    highpass_state;
+    real    linear;
+    noise_t source;
+    bit     ready = 1'b0;
+
+    // -----------------------------------------------------------------------
+    // Input noise
+    // -----------------------------------------------------------------------
+
+    // The .noise density at VOAMP is carried as an input-referred white part
+    // and first-order coloured parts, each an exact AR(1) sequence, so the
+    // amplifier's own band edges shape it as they shape the signal. A pole
+    // far below the step rate is updated only every few steps, at most
+    // 1/20 of its time constant apart, and held between updates.
+    function automatic real input_noise();
+        real total;
+        total = white_sigma * normal(source);
+        for (int j = 0; j < poles; j++) begin
+            pole_count[j]++;
+            if (pole_count[j] == pole_every[j]) begin
+                pole_count[j] = 0;
+                pole_state[j] = pole_keep[j] * pole_state[j] + pole_sigma[j] * normal(source);
+            end
+            total += pole_state[j];
+        end
+        return total;
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Band-pass and swing
+    // -----------------------------------------------------------------------
+
+    always_ff @(posedge tick or negedge tick) begin
+        real driven;
+        real passed;
+        real output_level;
+
+
+        if (!ready) begin
+            gain           = value("bba_gain");
+            highpass_share = 1.0 - $exp(-TWO_PI * value("bba_highpass_hz") * step_s);
+            lowpass_share  = 1.0 - $exp(-TWO_PI * value("bba_lowpass_hz") * step_s);
+            idle           = value("voamp_idle_v");
+            lowest         = value("voamp_min_v");
+            highest        = value("voamp_max_v");
+            white_sigma    = $sqrt(value("noise_white_v2_per_hz") / (2.0 * step_s));
+            check_table("noise_pole_hz", "noise_pole_v2_per_hz");
+            read_table("noise_pole_hz", pole_hz);
+            read_table("noise_pole_v2_per_hz", pole_density);
+            poles = pole_hz.size();
+            if (poles > POLES) $fatal(1, "model: more than %0d noise poles", POLES);
+            foreach (pole_hz[j]) begin
+                real keep;
+                real variance;
+                pole_every[j] = int'($floor(1.0 / (20.0 * TWO_PI * pole_hz[j] * step_s)));
+                if (pole_every[j] < 1) pole_every[j] = 1;
+                pole_count[j] = 0;
+                keep     = $exp(-TWO_PI * pole_hz[j] * step_s * pole_every[j]);
+                variance = pole_density[j] * pole_hz[j] * TWO_PI / 4.0;
+                pole_keep[j]  = keep;
+                pole_sigma[j] = $sqrt(variance * (1.0 - keep * keep));
+                pole_state[j] = 0.0;
+            end
+            seed_noise(source, seed);
+            highpass_state = 0.0;
+            linear         = 0.0;
+            voamp         <= idle;
+            ready          = 1'b1;
+        end else begin
+            driven          = ladder + (noise_on ? input_noise() : 0.0);
+            passed          = driven - highpass_state;
+            highpass_state += passed * highpass_share;
+
+            // the output pole sits at VOAMP, so its state stops at the swing
+            linear         += (gain * passed - linear) * lowpass_share;
+            if (linear < lowest - idle)  linear = lowest - idle;
+            if (linear > highest - idle) linear = highest - idle;
+            output_level    = idle + linear;
+            voamp          <= output_level;
+        end
+    end
+
+endmodule
