@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -193,8 +194,11 @@ def exponential_tail(time, values):
     return float(final), float(tau)
 
 
-def band_edges(frequency, response):
-    """Signed mid-band gain and both -3 dB edges of a band-pass response."""
+def band_edges(frequency, response, bounded=False):
+    """Signed mid-band gain and both -3 dB edges of a band-pass response.
+
+    An edge outside the sweep fails, or with bounded gives the end of the
+    sweep that it lies beyond, a bound on the edge rather than its value."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 5:
@@ -213,7 +217,7 @@ def band_edges(frequency, response):
 
     below = np.nonzero(magnitude[:peak] < level)[0]
     above = np.nonzero(magnitude[peak:] < level)[0]
-    if below.size == 0 or above.size == 0:
+    if (below.size == 0 or above.size == 0) and not bounded:
         raise ValueError("a band edge lies outside the swept range")
 
     def crossing(k, j):
@@ -223,9 +227,9 @@ def band_edges(frequency, response):
         share = (target - a) / (b - a)
         return 10 ** (math.log10(frequency[k]) + share * (math.log10(frequency[j]) - math.log10(frequency[k])))
 
-    low = below[-1]
-    high = peak + above[0]
-    return float(gain), float(crossing(low, low + 1)), float(crossing(high - 1, high))
+    lowest = frequency[0] if below.size == 0 else crossing(below[-1], below[-1] + 1)
+    highest = frequency[-1] if above.size == 0 else crossing(peak + above[0] - 1, peak + above[0])
+    return float(gain), float(lowest), float(highest)
 
 
 def tone_phasors(time, values, frequencies):
@@ -623,7 +627,13 @@ def _bba_jobs(pool, header, netlist, folder):
 
 
 def _response_figures(prefix, frequency, response):
-    gain, highpass, lowpass = band_edges(frequency, response)
+    # A broken amplifier can put an edge beyond the tones; the model then
+    # runs with the sweep's end, and the log says so.
+    gain, highpass, lowpass = band_edges(frequency, response, bounded=True)
+    for name, edge in (("high-pass", highpass), ("low-pass", lowpass)):
+        if edge in (frequency[0], frequency[-1]):
+            print(f"baseband: the {name} edge lies beyond the sweep, {edge:g} Hz used",
+                  file=sys.stderr)
     return {
         f"{prefix}gain":        gain,
         f"{prefix}highpass_hz": highpass,

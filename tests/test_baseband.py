@@ -119,6 +119,19 @@ def test_band_edges_refuse_an_edge_outside_the_sweep():
         baseband.band_edges(frequency, band_pass(frequency, -16.8, 36.0, 45e3))
 
 
+def test_band_edges_bounded_by_the_sweep_end():
+    frequency = np.logspace(2, 7, 201)
+    gain, low, high = baseband.band_edges(frequency, band_pass(frequency, -16.8, 36.0, 45e3),
+                                          bounded=True)
+    assert (low, gain) == (100.0, pytest.approx(-16.8, rel=2e-3))
+    assert high == pytest.approx(45e3, rel=1e-2)
+    frequency = np.logspace(-1, 4, 201)
+    _, low, high = baseband.band_edges(frequency, band_pass(frequency, -16.8, 36.0, 45e3),
+                                       bounded=True)
+    assert low == pytest.approx(36.0, rel=1e-2)
+    assert high == 1e4
+
+
 def test_band_edges_refuse_garbled_input():
     frequency = np.logspace(-1, 7, 321)
     response = band_pass(frequency, -16.8, 36.0, 45e3)
