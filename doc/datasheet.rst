@@ -27,7 +27,9 @@ correlator logic follow.
 In this revision every block is on transistors. The detector's ladder and
 replica core is drawn and every bench simulates it from its extracted
 netlist. All other blocks are simulated from their schematics with
-estimated wire loads, and the behavioural model is not built yet.
+estimated wire loads. A real-number model of the whole receiver, with its
+parameters from those benches at each corner, gives the sensitivity and the
+false-wake figures.
 
 2. Pins
 =======
@@ -116,31 +118,57 @@ leaves the matches at THR or more, WU is raised for one bit.
 3.4 Trim procedure
 ------------------
 
-Both trims are set once for each part at 27 C and 1.8 V and then held while
-supply and temperature move. The comparator's zero code is the code at which
-DIN changes state with no carrier, once the threshold has settled. TRIM is
-then set 3 codes (6 mV) beyond it toward a quiet DIN, across the sign bit
-where needed, which gives the idle margin against noise. CTRIM is the code
-that centres the oscillator's samples in the first chip after an edge and in
-the second of two equal chips. The sign-off benches apply this procedure at
+Both trims are set once for each part at 27 C and 1.8 V, with no carrier at
+the RF pin, and then held in the host's registers while supply and
+temperature move. The sign-off and model benches apply the same steps at
 each corner's process and passives before they measure at the corner.
+
+1. Power the macro and wait for the readiness time (section 4) so that the
+   weak nodes and the threshold have settled.
+2. Step TRIM[5:0] through its codes from the most negative to the most
+   positive, holding each code until the threshold has settled again, and
+   read DIN at the end of each. The zero code is the first code from which
+   DIN stays low. A part whose DIN keeps one state over every code is out
+   of the trim range.
+3. Set TRIM 3 codes (6 mV) beyond the zero code toward a quiet DIN, across
+   the sign bit where needed. This is the idle code, and its distance from
+   the zero code is the idle margin against noise.
+4. Set RATE, drive DIN with a pattern of single and double chips, and for
+   each CTRIM[3:0] code read the CLK period and the time of the first CLK
+   rise after a DIN edge.
+5. Take the CTRIM code whose first sample after an edge and whose sample of
+   the second of two equal chips lie closest to the middle of their chips.
+   One code served both rates at every corner of the sign-off run.
+6. Hold TRIM and CTRIM. They are not changed over temperature or supply.
+
+3.5 Packet spacing
+------------------
+
+The amplifier's high-pass keeps part of a long packet's mean for a few of its
+5 ms time constants, and the threshold trails it, so the receiver needs about
+50 ms after a 256-bit packet before the next one is received at full
+sensitivity. A strong packet winds the amplifier's input node up and takes
+longer (section 6.3). Another packet can follow a wake 2 bits after the last
+chip, since EN clears one bit after WU.
 
 4. Characteristics
 ==================
 
 The table below lists every figure that the sign-off run of ``.ci/run``
-measured on a clean clone of this revision's circuits (signoff run
-signoff/ratwake.toml). Every bench that contains the detector simulates the
-ladder core from its extracted layout, and everything else from the
-schematic. The Status column, written by the sign-off command, reads "on the
-schematic" for all rows. Worst is the value nearest its limit over the
-corners, parameters and mismatch samples that the row covers, and Where
-names that case. Rows of the behavioural model, the logic bench and the flow
-are not measured yet.
+measured on a clean clone of revision 8a4403f (signoff run
+signoff/ratwake.toml, 36 minutes on 8 cores with the planted faults). The
+Status column is the sign-off command's and reads "on the schematic" for
+every row, and the Source column says where each figure comes from: the
+schematic, the schematic with the ladder core extracted from its drawn
+layout, the behavioural model with parameters from those benches, the logic
+RTL, or the routed logic of the flow. The model's noise is an estimate from
+.noise (section 6.2). Worst is the value nearest its limit over the corners,
+parameters and mismatch samples that the row covers, and Where names that
+case.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 16 10 8 12 14
+   :widths: 34 14 9 6 12 13 12
 
    * - Characteristic
      - Limit
@@ -148,271 +176,324 @@ are not measured yet.
      - Unit
      - Where
      - Status
+     - Source
    * - Wakes on a matching 16-bit codeword at 8.192 kb/s and -45 dBm
      - at least 1, at most 1
      - 1
      -  
      - tt
      - met on the schematic
+     - schematic with extracted core
    * - Wakes at -40 dBm on a matching 16-bit codeword at 8.192 kb/s
      - at least 1, at most 1
      - 1
      -  
      - tt
      - met on the schematic
+     - schematic with extracted core
    * - Stays silent, in the same run, for a codeword one error beyond the threshold
      - at most 0
      - 0
      -  
      - tt
      - met on the schematic
+     - schematic with extracted core
    * - Analog listening power at 1 kb/s with no signal
      - at most 500
      - 345.7
      - nW
      - tt
      - met on the schematic
+     - schematic with extracted core
    * - Input resistance at 433 MHz, largest change from its 27 C value over -40 to 85 C
      - at most 25
      - 3.0556
      - %
      - ss
      - met on the schematic
+     - schematic with extracted core
    * - Earliest sample, as a fraction of the chip after its start
      - at least 0.25
      - 0.4131
      -  
      - ff rate=1
      - met on the schematic
+     - schematic
    * - Latest sample, as a fraction of the chip after its start
      - at most 0.75
      - 0.6291
      -  
      - ss rate=1
      - met on the schematic
+     - schematic
    * - Chips not sampled exactly once inside their middle half
      - at most 0
      - 0
      -  
      - tt rate=0
      - met on the schematic
+     - schematic
    * - Comparator offset after trim
      - at most 2
      - 1.0549
      - mV
      - tt sample 2
      - met on the schematic
+     - schematic
    * - Sigma of the comparator offset before trim (reported)
      - no limit
      - 6.5174
      - mV
      - tt, sigma of 30 samples
      - measured on the schematic (stretch)
+     - schematic
    * - Phase margin of the baseband amplifier loop
      - at least 60
      - 107.75
      - deg
      - tt
      - met on the schematic
+     - schematic
    * - PTAT current within 10% of its final value after the supply reaches 90%
      - at most 1000
      - 16.515
      - us
      - ss tramp=1e-05
      - met on the schematic
+     - schematic
    * - PTAT current at the end of the start-up run over its operating-point value
      - at least 0.9, at most 1.1
      - 1
      -  
      - ss tramp=1e-05
      - met on the schematic
+     - schematic
    * - Input power for a missed-detection ratio of 1e-3 over 10,000 packets
      - at most -40
-     -  
+     - -53
      - dBm
-     -  
-     - not measured
+     - ff
+     - met on the schematic
+     - model
    * - Input power for a missed-detection ratio of 1e-3 at typical and 27 C
      - at most -49.5
-     -  
+     - -55.5
      - dBm
-     -  
-     - not measured (stretch)
+     - tt
+     - met on the schematic (stretch)
+     - model
    * - Wake-ups in 10,000 non-matching packets at -40 dBm
      - at most 0
+     - 0
      -  
-     -  
-     -  
-     - not measured (stretch)
+     - tt
+     - met on the schematic (stretch)
+     - model
    * - Wake-ups in 60 s of noise alone
      - at most 0
+     - 0
      -  
-     -  
-     -  
-     - not measured (stretch)
+     - tt
+     - met on the schematic (stretch)
+     - model
    * - Baseband amplitude of the model against the transistors
      - at most 1.5
-     -  
+     - 1.5987
      - dB
-     -  
-     - not measured
+     - ff
+     - missed on the schematic
+     - model and schematic with extracted core
    * - Failed checks of the self-checking logic bench around the model
      - at most 0
+     - 0
      -  
-     -  
-     -  
-     - not measured
+     - tt
+     - met
+     - model with the logic RTL
    * - Unknown outputs after reset in Icarus
      - at most 0
+     - 0
      -  
-     -  
-     -  
-     - not measured
+     - tt
+     - met
+     - logic RTL in Icarus
    * - Routing violations after the stock OpenROAD flow
      - at most 0
+     - 0
      -  
-     -  
-     -  
-     - not measured
+     - tt
+     - met
+     - flow (routed logic)
    * - Worst setup slack at the slow corner with a 5% derate
      - at least 0
-     -  
+     - 9153.9
      - ns
-     -  
-     - not measured
+     - tt
+     - met
+     - flow (routed logic)
    * - Worst hold slack at the slow corner with a 5% derate
      - at least 0
-     -  
+     - 0.97
      - ns
-     -  
-     - not measured
+     - tt
+     - met
+     - flow (routed logic)
    * - Worst setup slack at the fast corner with a 5% derate
      - at least 0
-     -  
+     - 9154.8
      - ns
-     -  
-     - not measured
+     - tt
+     - met
+     - flow (routed logic)
    * - Worst hold slack at the fast corner with a 5% derate
      - at least 0
-     -  
+     - 0.29
      - ns
-     -  
-     - not measured
+     - tt
+     - met
+     - flow (routed logic)
    * - Leakage of the logic at the typical corner, from the flow (reported)
      - no limit
-     -  
+     - 2.0992
      - nW
-     -  
-     - not measured (stretch)
+     - tt
+     - measured (stretch)
+     - flow (routed logic)
    * - Threshold time constant at 1 kb/s, in chips
      - at least 6, at most 16
      - 7.6718
      -  
      - ff
      - met on the schematic
+     - schematic
    * - Threshold time constant at 8.192 kb/s, in chips
      - at least 6, at most 16
      - 9.0284
      -  
      - ff
      - met on the schematic
+     - schematic
    * - Input resistance drift over -40 to 85 C, every mismatch sample
      - at most 25
      - 6.4782
      - %
      - ss sample 12
      - met on the schematic
+     - schematic with extracted core
    * - Spread of the input resistance at 27 C over mismatch, sigma over mean
      - no limit
      - 0.08419
      -  
      - tt, sigma/mean of 30 samples
      - measured on the schematic (stretch)
+     - schematic with extracted core
    * - Phase margin of the threshold follower into its capacitor
      - at least 60
      - 89.964
      - deg
      - ff rate=1
      - met on the schematic
+     - schematic
    * - Macro capacitance at the RF pin, pad excluded
      - at most 350
      - 329.97
      - fF
      - ss
      - met on the schematic
+     - schematic with extracted core
    * - Latest sample over mismatch at the slow corner, 8.192 kb/s
      - at most 0.75
      - 0.6392
      -  
      - ss rate=1 sample 4
      - met on the schematic
+     - schematic
    * - Earliest sample over mismatch at the fast corner, 8.192 kb/s
      - at least 0.25
      - 0.428
      -  
      - ff rate=1 sample 4
      - met on the schematic
+     - schematic
    * - Idle margin at -40 C with the 27 C trim code held
      - at least 0
      - 6.2957
      - mV
      - tt sample 10
      - met on the schematic
+     - schematic
    * - Idle margin at 85 C with the 27 C trim code held
      - at least 0
      - 4.8285
      - mV
      - tt sample 10
      - met on the schematic
+     - schematic
    * - Largest error of a trim step against 2 mV, over all codes at 27 C
      - at most 10
      - 20.785
      - %
      - tt sample 21
      - missed on the schematic
+     - schematic
    * - Width of the first DIN chip of each packet, in chips
      - no limit
      - 1.128
      -  
      - tt
      - measured on the schematic (stretch)
+     - schematic with extracted core
    * - Ladder output at 500 kHz against 433 MHz for the same pin drive
      - no limit
      - 16.296
      - dB
      - tt
      - measured on the schematic (stretch)
+     - schematic with extracted core
    * - Baseband time constant of the detector ladders
      - no limit
      - 4.0033
      - us
      - tt
      - measured on the schematic (stretch)
+     - schematic with extracted core
    * - Time from a 10 us supply ramp until the weak nodes stay within 1 mV of their operating point and DIN stays low
      - at most 100
      - 36.59
      - ms
      - tt
      - met on the schematic
+     - schematic with extracted core
    * - A -40 dBm packet 20 ms after a 2 us burst of -20 dBm gives DIN its first-chip pulse
      - at least 1
      - 1
      -  
      - tt
      - met on the schematic
+     - schematic with extracted core
    * - Worst offset of a coupled ladder gate from VG just before that packet
      - no limit
      - 4.868e-07
      - mV
      - tt
      - measured on the schematic (stretch)
+     - schematic with extracted core
    * - High-pass corner of the baseband amplifier, set by its input DC paths
      - no limit
      - 36.479
      - Hz
      - tt
      - measured on the schematic (stretch)
+     - schematic
 
+The model's sensitivity at 1 kb/s is -55.5, -56.5 and -53.0 dBm at tt, ss and
+ff, each confirmed by 10,000 packets with 5, 1 and 9 misses. The model's
+VOAMP step is within 1.5 dB of the transistors at every found power, and at
+-40 dBm it is 1.08, 0.72 and 1.60 dB off at tt, ss and ff. The ff figure
+misses its row, because the model clips at the floor of the largest
+amplifier step (section 6.3). The logic through the flow has 455 cells in a
+core of 11,031 um2, 2.1 nW of leakage at tt, and a clear pulse 0.49 ns wider
+than the reset pin's minimum at the fast corner.
 
 The trim step row is missed under mismatch. The trim's unit currents spread
 between their copies, and the error collects at the carries into the two
@@ -452,9 +533,11 @@ block's shortest bench was also run once at four corner crossings outside
 CI, slow and cold at 1.98 V, fast and hot at 1.62 V, and each process with
 the opposite passives. The design notes, section 8, give those figures.
 
-The following parts are not built yet, and each stands in the pending list:
-the behavioural model and its sensitivity and agreement rows, the logic
-bench, the reset test, the OpenROAD flow and their two planted faults.
+The threshold compared with > in place of >= is planted in the logic and
+fails the logic bench. Cin and Cf exchanged in the amplifier are planted too,
+but the model bench stops on a failed measure of the trimmed comparator
+before the sensitivity search, so that fault is not caught and stands in the
+pending list with the agreement row at ff and the trim step row.
 
 5.1 Drawn core
 --------------
@@ -466,3 +549,156 @@ row. layout/ladder.py draws it with gdstk, and layout/plot.py
 renders the picture below from the same GDS.
 
 .. image:: figures/ladder.png
+
+6. Behavioural model
+====================
+
+6.1 Structure
+-------------
+
+The model is real-number SystemVerilog of the whole receiver around the
+unchanged logic RTL, built with Verilator by ``make model``. It has one
+module a block under model/ and steps at a fixed number of points a chip,
+each pole discretised exactly. The model bench (benches/model.py) first runs
+the block benches below at the corner, on the same models and netlists as
+the sign-off rows, and writes their figures to the model's parameter file.
+
+The block benches that give the model its parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Block
+     - Parameters
+     - Bench
+   * - front end
+     - ladder difference over -70 to -35 dBm at 433 MHz, Rin, ladder time
+       constant
+     - 433 MHz transients of the antenna, L-match, pad, detector with the
+       extracted ladder core and the PTAT, one for each 5 dB
+   * - amplifier
+     - mid-band gain, high-pass and low-pass edges, idle level, output swing
+     - tones of 0.1 mV, 10 a decade from 1 Hz to 1 MHz, with the comparator
+       as load, and input steps of 50 to 200 mV each way
+   * - noise
+     - density at VOAMP, fitted as an input-referred white part and one
+       coloured pole a decade from 1 Hz
+     - .noise of the whole front end at idle, sparse solver, 1 Hz to 10 MHz
+   * - comparator
+     - idle trip after the trim procedure, response time against overdrive
+       each way, threshold time constant and slew at both rates
+     - trim search at 27 C and 1.8 V, then steps of 1 to 300 mV at the corner
+       with the idle code held
+   * - oscillator
+     - period, clock high time, delay element, restart after a DIN edge,
+       start by EN, stop on a hold, at both rates
+     - CTRIM search at 27 C and 1.8 V, then edge runs at the corner with that
+       code held
+
+The amplifier's gain and edges come from transient tones and not from .ac.
+The input paths' pseudo-resistors sit at a drain-source voltage near zero,
+where the kit's charge model has a kink, and .ac linearises on whichever side
+the solver lands (gain 16.8 or 19.4 at tt between runs that differ only in an
+unrelated load). The tones give 18.2 to 18.4 in every variant.
+
+6.2 Noise
+---------
+
+ngspice has no noise in transient and the comparator and oscillator are
+clocked by the data, so the model's noise is an estimate from .noise at the
+idle operating point. It is synthesised from fixed seeds with xorshift64*
+and the polar method, and passes through the model's amplifier poles, so its
+spectrum at VOAMP follows the .noise density within the fit. The time step
+is the largest power-of-two fraction of a chip within half the fastest time
+constant that shapes the noise reaching the comparator, which keeps the
+noise's variance within 3 % of the continuous one. The amplifier's input
+pair dominates the noise in the band, then its mirror load, the input paths
+and the ladders.
+
+6.3 Limits of the model
+-----------------------
+
+The model's amplifier clips its output at the bench's swing and its output
+pole stops at the swing, but its input node does not wind up. The
+transistor amplifier, held clipped for 1 ms by a large step, leaves VOAMP
+up to 0.39 V below idle for more than 20 ms. Packets near the sensitivity
+do not clip, but the false-wake figures at -40 dBm are taken without this
+recovery. The front-end sweep loads the ladders with 2 pF of MIM where the
+amplifier's input is about 0.5 pF, so the model's ladder time constant is
+about 25 % longer than in the whole-receiver transient.
+
+7. Logic
+========
+
+7.1 Logic bench
+---------------
+
+The logic bench (verif/logic_bench.sv, run by benches/logic.py) drives the
+model with packets at -45 dBm without noise, with the typical parameters in
+model/typical_parameters.txt, at both rates. A reference decoder written
+apart from the RTL gives each case's outcome and the chip at which the first
+reception ends, and the bench checks the case list against it, the number of
+WU pulses, the time at which EN falls on an abort, and EN and WU under
+reset. Both LEN modes run the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Case
+     - Expected
+   * - match at THR = L, L-1 with one error, L+1 with a match, 0 with every bit wrong
+     - wake, wake, abort at the first bit, wake
+   * - one error at THR = L, two errors at THR = L-1
+     - abort at the error that exceeds L - THR
+   * - exactly THR matches (THR = L-3, three errors), one match short
+     - wake, abort
+   * - start bit 0, violation in the start bit
+     - no wake
+   * - violation in the codeword at THR = L-1 and at THR = L
+     - wake, abort
+   * - a match 2 bits after the last chip of a wake
+     - wake
+   * - RST_N low for 4 chips in mid-packet, then a match
+     - no wake, then wake
+
+7.2 Reset test
+--------------
+
+Icarus runs the RTL from unknown state and unknown inputs
+(verif/ratwake_reset_tb.sv, run by benches/logic_reset.py). RST_N falls while
+the other inputs are still unknown, the inputs are then driven, RST_N is
+released and 40 CLK cycles run with DIN low. EN and WU are read 1 ns after
+RST_N falls and at the end, and any unknown or floating value is counted.
+
+7.3 Flow
+--------
+
+flow/run.py takes the RTL through the stock ORFS flow for sky130hd with every
+pin, and times the routed database with the slow (ss_n40C_1v60) and fast
+Liberty of the kit. The kit's fastest Liberty is ff_n40C_1v95, which is
+faster than its 100 C one and stands in for 1.98 V. Both clocks are
+constrained at the 8.192 kb/s chip period: DIN clocks EN's flop and CLK
+rises 0.6 chip after DIN with a quarter chip of uncertainty each way. DDIN
+arrives 0.1 chip after DIN. CW, THR, LEN and RST_N are set while the
+receiver is idle and are false paths. Every check has a 5 % derate.
+
+EN's clear is self-timed: finish sets it, EN falls, EN's low level resets
+the CLK domain and finish falls. OpenSTA times the release of the clear
+(recovery) and EN's rise into the CLK domain's resets (removal), and these
+checks are folded into the setup and hold slacks. It does not check the
+width of a pulse on a reset pin, so the script sums the loop's arcs at the
+fast corner and prints the sum's margin over the Liberty's minimum width of
+EN's reset pin (clear_pulse_margin_ns). No row of the specification holds
+this margin, so it gates nothing, and section 7.4 gives it.
+
+7.4 Area
+--------
+
+The routed logic's core is 106.7 um by 103.4 um (11,031 um2) with 455 cells
+(4,757 um2 of cells). sizing/area.py estimates the macro from the netlists,
+with each device's footprint grown for its enclosure and spacing and 1.5
+times that for wiring. It gives about 0.35 mm2, of which 0.24 mm2 is the
+clock recovery's bias resistors (over 100 mm of res_high_po) and 0.05 mm2
+the comparator's. No layout of those blocks exists yet.

@@ -599,3 +599,74 @@ res_high_po raises the PTAT current, and with it the transconductor's gm,
 while the low MIM density shrinks its capacitor. Before the booster pairs
 it read 5.77 chips at 8.192 kb/s there.
 
+
+9. Behavioural model
+====================
+
+9.1 Misses after a packet
+-------------------------
+
+The first model runs at tt sent packets 24 ms apart at 1 kb/s and missed 78
+of 200 packets at -44 dBm and 86 of 200 at -46 dBm, while -48 and -50 dBm
+missed none. After a packet the amplifier's high-pass returns VOAMP to idle
+with its 5 ms time constant, the threshold trails it and its slew at 1 kb/s
+is 16 V/s, so VTHR stood 10 mV above VOAMP at the end of the gap. Noise then
+started a reception that was still running when the next start bit came.
+In idle the same model started no reception in 2 s. Packets are now 50 ms
+apart, and 100 packets at -40, -44 and -46 dBm missed none. The datasheet
+states the spacing.
+
+9.2 Amplifier gain from .ac
+---------------------------
+
+The amplifier bench first read its gain and edges from .ac and gave 16.8 at
+tt with one load and 19.4 with another. The input paths' pseudo-resistors sit
+at a drain-source voltage of nanovolts, where the kit's BSIM4 charge model
+has a kink, and .ac linearises on whichever side the operating point lands.
+Transient tones of 0.1 and 1 mV gave 18.2 to 18.3 in every variant, and the
+bench now takes gain and edges from tones. The same artefact applies to the
+bba_loop deck's .ac figures, which were not rerun with tones.
+
+9.3 Planted amplifier fault voided the model run
+------------------------------------------------
+
+With Cin and Cf exchanged, one of the amplifier's band edges fell beyond the
+tone sweep and the bench raised, which voids the run instead of failing the
+sensitivity row. The bench now takes the sweep's end for such an edge, says
+so in its log, and the model runs with it.
+
+9.4 Model time
+--------------
+
+A step of a third of the fastest noise-shaping time constant gave 1024
+points a chip at 1 kb/s, and a run of the model bench by hand at tt used 2499 CPU seconds in
+the model alone, with 3868 in all and 14 minutes of wall time. Each pole is
+discretised exactly, so a step of half the time constant keeps the noise's
+variance within 3 %, and 512 points a chip halve the model's time. The
+non-matching packets run at 8.192 kb/s, for which the specification gives no
+rate, and cost a quarter as much. The 433 MHz agreement transient took 12
+CPU minutes with 26 us of carrier. It now compares VOAMP after 10 us, while
+it still rises, for about 5 minutes.
+
+9.5 Agreement at ff and -40 dBm
+-------------------------------
+
+The sign-off run gave a model VOAMP step of -455 mV against -379 mV from the
+transistors at ff and -40 dBm, 1.60 dB against the row's 1.5 dB, while tt and
+ss gave 1.08 and 0.72 dB and every found power agreed within 0.6 dB. The
+model's swing is the floor of a 200 mV amplifier step (65 mV at ff). The
+amplifier's tail follows the input common mode, so the floor rises for a
+smaller step (139 mV for 50 mV at ff), and -40 dBm gives 50 mV on the
+ladders. This is the first recorded attempt. The amplifier bench already
+prints the floor for 50, 100 and 200 mV steps, and the next build takes the
+floor from that table at the ladder's level.
+
+9.6 Planted amplifier fault not caught
+--------------------------------------
+
+In the sign-off run the fault with Cin and Cf exchanged made the model bench
+exit at every corner. The comparator's trim measures its trip with a ramp
+driven through the amplifier, and with a gain of about 1/25 DIN no longer
+crosses in the ramp's window, so a measure fails before the sensitivity
+search and the run gives no figure, which is no catch. Driving the trip
+ramp at VOAMP would keep the comparator's figures apart from the amplifier.

@@ -29,65 +29,62 @@ decoder and correlator logic follow.
 ## Results
 
 The table below is the `spec/table.md` that `signoff run signoff/ratwake.toml`
-wrote when `.ci/run` ran on a clean clone of this revision's circuits, with
-an empty HOME, in 943 s on 8 cores, planted faults included. It ended SIGNOFF OPEN,
-with every failure on the pending list, and `signoff/ladder.toml` ended
-SIGNOFF PASS. Every bench that contains the detector simulates the ladder
-core from the netlist that Magic extracted from its drawn layout, with each
-device's parallel fingers merged. These are the Rin, pin capacitance,
-front-end, whole-receiver, idle, power-up and burst rows. The detector's capacitors,
-its gate bias and every other block are simulated from their schematics with
-junction areas and estimated wire loads. The Status column, which the
-sign-off command writes, reads "on the schematic" for all of these rows.
-The behavioural model, the logic bench and the flow are not built yet, so
-their rows read "not measured".
+wrote when `.ci/run` ran on a clean clone of revision 8a4403f, with an empty
+HOME, in 36 minutes on 8 cores, planted faults included, with a Source column
+added. The model agreement row at ff, the trim step row and the planted
+amplifier fault failed there and are now on the pending list, so the same
+measurements end SIGNOFF OPEN. `signoff/ladder.toml` ended SIGNOFF PASS.
+Every bench that contains the detector simulates the ladder core from the
+netlist that Magic extracted from its drawn layout. The model's figures come
+from a real-number model whose parameters the model bench takes from block
+benches at the same corner, and its noise is an estimate from .noise.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Wakes on a matching 16-bit codeword at 8.192 kb/s and -45 dBm | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Wakes at -40 dBm on a matching 16-bit codeword at 8.192 kb/s | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Stays silent, in the same run, for a codeword one error beyond the threshold | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Analog listening power at 1 kb/s with no signal | at most 500 | 345.7 | nW | tt | 345.7 | 345.7 | met on the schematic |
-| Input resistance at 433 MHz, largest change from its 27 C value over -40 to 85 C | at most 25 | 3.0556 | % | ss | 3.0465 | 3.0556 | met on the schematic |
-| Earliest sample, as a fraction of the chip after its start | at least 0.25 | 0.4131 |  | ff rate=1 | 0.4131 | 0.5723 | met on the schematic |
-| Latest sample, as a fraction of the chip after its start | at most 0.75 | 0.6291 |  | ss rate=1 | 0.5536 | 0.6291 | met on the schematic |
-| Chips not sampled exactly once inside their middle half | at most 0 | 0 |  | tt rate=0 | 0 | 0 | met on the schematic |
-| Comparator offset after trim | at most 2 | 1.0549 | mV | tt sample 2 | 0.0203 | 1.0549 | met on the schematic |
-| Sigma of the comparator offset before trim (reported) | no limit | 6.5174 | mV | tt, sigma of 30 samples | 6.5174 | 6.5174 | measured on the schematic (stretch) |
-| Phase margin of the baseband amplifier loop | at least 60 | 107.75 | deg | tt | 107.75 | 115.52 | met on the schematic |
-| PTAT current within 10% of its final value after the supply reaches 90% | at most 1000 | 16.515 | us | ss tramp=1e-05 | 0 | 16.515 | met on the schematic |
-| PTAT current at the end of the start-up run over its operating-point value | at least 0.9, at most 1.1 | 1 |  | ss tramp=1e-05 | 1 | 1 | met on the schematic |
-| Input power for a missed-detection ratio of 1e-3 over 10,000 packets | at most -40 |  | dBm |  |  |  | not measured |
-| Input power for a missed-detection ratio of 1e-3 at typical and 27 C | at most -49.5 |  | dBm |  |  |  | not measured (stretch) |
-| Wake-ups in 10,000 non-matching packets at -40 dBm | at most 0 |  |  |  |  |  | not measured (stretch) |
-| Wake-ups in 60 s of noise alone | at most 0 |  |  |  |  |  | not measured (stretch) |
-| Baseband amplitude of the model against the transistors | at most 1.5 |  | dB |  |  |  | not measured |
-| Failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Leakage of the logic at the typical corner, from the flow (reported) | no limit |  | nW |  |  |  | not measured (stretch) |
-| Threshold time constant at 1 kb/s, in chips | at least 6, at most 16 | 7.6718 |  | ff | 7.6718 | 10.247 | met on the schematic |
-| Threshold time constant at 8.192 kb/s, in chips | at least 6, at most 16 | 9.0284 |  | ff | 9.0284 | 11.307 | met on the schematic |
-| Input resistance drift over -40 to 85 C, every mismatch sample | at most 25 | 6.4782 | % | ss sample 12 | 0.71677 | 6.4782 | met on the schematic |
-| Spread of the input resistance at 27 C over mismatch, sigma over mean | no limit | 0.08419 |  | tt, sigma/mean of 30 samples | 0.08419 | 0.08419 | measured on the schematic (stretch) |
-| Phase margin of the threshold follower into its capacitor | at least 60 | 89.964 | deg | ff rate=1 | 89.964 | 90.98 | met on the schematic |
-| Macro capacitance at the RF pin, pad excluded | at most 350 | 329.97 | fF | ss | 308.2 | 329.97 | met on the schematic |
-| Latest sample over mismatch at the slow corner, 8.192 kb/s | at most 0.75 | 0.6392 |  | ss rate=1 sample 4 | 0.6217 | 0.6392 | met on the schematic |
-| Earliest sample over mismatch at the fast corner, 8.192 kb/s | at least 0.25 | 0.428 |  | ff rate=1 sample 4 | 0.428 | 0.4594 | met on the schematic |
-| Idle margin at -40 C with the 27 C trim code held | at least 0 | 6.2957 | mV | tt sample 10 | 6.2957 | 9.4621 | met on the schematic |
-| Idle margin at 85 C with the 27 C trim code held | at least 0 | 4.8285 | mV | tt sample 10 | 4.8285 | 7.1027 | met on the schematic |
-| Largest error of a trim step against 2 mV, over all codes at 27 C | at most 10 | 20.785 | % | tt sample 21 | 6.865 | 20.785 | missed on the schematic |
-| Width of the first DIN chip of each packet, in chips | no limit | 1.128 |  | tt | 1.102 | 1.269 | measured on the schematic (stretch) |
-| Ladder output at 500 kHz against 433 MHz for the same pin drive | no limit | 16.296 | dB | tt | 12.99 | 19.269 | measured on the schematic (stretch) |
-| Baseband time constant of the detector ladders | no limit | 4.0033 | us | tt | 3.1419 | 4.881 | measured on the schematic (stretch) |
-| Time from a 10 us supply ramp until the weak nodes stay within 1 mV of their operating point and DIN stays low | at most 100 | 36.59 | ms | tt | 26.06 | 36.59 | met on the schematic |
-| A -40 dBm packet 20 ms after a 2 us burst of -20 dBm gives DIN its first-chip pulse | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Worst offset of a coupled ladder gate from VG just before that packet | no limit | 4.868e-07 | mV | tt | 1.901e-07 | 8.991e-07 | measured on the schematic (stretch) |
-| High-pass corner of the baseband amplifier, set by its input DC paths | no limit | 36.479 | Hz | tt | 36.479 | 93.729 | measured on the schematic (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Wakes on a matching 16-bit codeword at 8.192 kb/s and -45 dBm | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic with extracted core |
+| Wakes at -40 dBm on a matching 16-bit codeword at 8.192 kb/s | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic with extracted core |
+| Stays silent, in the same run, for a codeword one error beyond the threshold | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic with extracted core |
+| Analog listening power at 1 kb/s with no signal | at most 500 | 345.7 | nW | tt | 345.7 | 345.7 | met on the schematic | schematic with extracted core |
+| Input resistance at 433 MHz, largest change from its 27 C value over -40 to 85 C | at most 25 | 3.0556 | % | ss | 3.0465 | 3.0556 | met on the schematic | schematic with extracted core |
+| Earliest sample, as a fraction of the chip after its start | at least 0.25 | 0.4131 |  | ff rate=1 | 0.4131 | 0.5723 | met on the schematic | schematic |
+| Latest sample, as a fraction of the chip after its start | at most 0.75 | 0.6291 |  | ss rate=1 | 0.5536 | 0.6291 | met on the schematic | schematic |
+| Chips not sampled exactly once inside their middle half | at most 0 | 0 |  | tt rate=0 | 0 | 0 | met on the schematic | schematic |
+| Comparator offset after trim | at most 2 | 1.0549 | mV | tt sample 2 | 0.0203 | 1.0549 | met on the schematic | schematic |
+| Sigma of the comparator offset before trim (reported) | no limit | 6.5174 | mV | tt, sigma of 30 samples | 6.5174 | 6.5174 | measured on the schematic (stretch) | schematic |
+| Phase margin of the baseband amplifier loop | at least 60 | 107.75 | deg | tt | 107.75 | 115.52 | met on the schematic | schematic |
+| PTAT current within 10% of its final value after the supply reaches 90% | at most 1000 | 16.515 | us | ss tramp=1e-05 | 0 | 16.515 | met on the schematic | schematic |
+| PTAT current at the end of the start-up run over its operating-point value | at least 0.9, at most 1.1 | 1 |  | ss tramp=1e-05 | 1 | 1 | met on the schematic | schematic |
+| Input power for a missed-detection ratio of 1e-3 over 10,000 packets | at most -40 | -53 | dBm | ff | -56.5 | -53 | met on the schematic | model |
+| Input power for a missed-detection ratio of 1e-3 at typical and 27 C | at most -49.5 | -55.5 | dBm | tt | -55.5 | -55.5 | met on the schematic (stretch) | model |
+| Wake-ups in 10,000 non-matching packets at -40 dBm | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) | model |
+| Wake-ups in 60 s of noise alone | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) | model |
+| Baseband amplitude of the model against the transistors | at most 1.5 | 1.5987 | dB | ff | 0.7181 | 1.5987 | missed on the schematic | model and schematic with extracted core |
+| Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | model with the logic RTL |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | logic RTL in Icarus |
+| Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met | flow (routed logic) |
+| Worst setup slack at the slow corner with a 5% derate | at least 0 | 9153.9 | ns | tt | 9153.9 | 9153.9 | met | flow (routed logic) |
+| Worst hold slack at the slow corner with a 5% derate | at least 0 | 0.97 | ns | tt | 0.97 | 0.97 | met | flow (routed logic) |
+| Worst setup slack at the fast corner with a 5% derate | at least 0 | 9154.8 | ns | tt | 9154.8 | 9154.8 | met | flow (routed logic) |
+| Worst hold slack at the fast corner with a 5% derate | at least 0 | 0.29 | ns | tt | 0.29 | 0.29 | met | flow (routed logic) |
+| Leakage of the logic at the typical corner, from the flow (reported) | no limit | 2.0992 | nW | tt | 2.0992 | 2.0992 | measured (stretch) | flow (routed logic) |
+| Threshold time constant at 1 kb/s, in chips | at least 6, at most 16 | 7.6718 |  | ff | 7.6718 | 10.247 | met on the schematic | schematic |
+| Threshold time constant at 8.192 kb/s, in chips | at least 6, at most 16 | 9.0284 |  | ff | 9.0284 | 11.307 | met on the schematic | schematic |
+| Input resistance drift over -40 to 85 C, every mismatch sample | at most 25 | 6.4782 | % | ss sample 12 | 0.71677 | 6.4782 | met on the schematic | schematic with extracted core |
+| Spread of the input resistance at 27 C over mismatch, sigma over mean | no limit | 0.08419 |  | tt, sigma/mean of 30 samples | 0.08419 | 0.08419 | measured on the schematic (stretch) | schematic with extracted core |
+| Phase margin of the threshold follower into its capacitor | at least 60 | 89.964 | deg | ff rate=1 | 89.964 | 90.98 | met on the schematic | schematic |
+| Macro capacitance at the RF pin, pad excluded | at most 350 | 329.97 | fF | ss | 308.2 | 329.97 | met on the schematic | schematic with extracted core |
+| Latest sample over mismatch at the slow corner, 8.192 kb/s | at most 0.75 | 0.6392 |  | ss rate=1 sample 4 | 0.6217 | 0.6392 | met on the schematic | schematic |
+| Earliest sample over mismatch at the fast corner, 8.192 kb/s | at least 0.25 | 0.428 |  | ff rate=1 sample 4 | 0.428 | 0.4594 | met on the schematic | schematic |
+| Idle margin at -40 C with the 27 C trim code held | at least 0 | 6.2957 | mV | tt sample 10 | 6.2957 | 9.4621 | met on the schematic | schematic |
+| Idle margin at 85 C with the 27 C trim code held | at least 0 | 4.8285 | mV | tt sample 10 | 4.8285 | 7.1027 | met on the schematic | schematic |
+| Largest error of a trim step against 2 mV, over all codes at 27 C | at most 10 | 20.785 | % | tt sample 21 | 6.865 | 20.785 | missed on the schematic | schematic |
+| Width of the first DIN chip of each packet, in chips | no limit | 1.128 |  | tt | 1.102 | 1.269 | measured on the schematic (stretch) | schematic with extracted core |
+| Ladder output at 500 kHz against 433 MHz for the same pin drive | no limit | 16.296 | dB | tt | 12.99 | 19.269 | measured on the schematic (stretch) | schematic with extracted core |
+| Baseband time constant of the detector ladders | no limit | 4.0033 | us | tt | 3.1419 | 4.881 | measured on the schematic (stretch) | schematic with extracted core |
+| Time from a 10 us supply ramp until the weak nodes stay within 1 mV of their operating point and DIN stays low | at most 100 | 36.59 | ms | tt | 26.06 | 36.59 | met on the schematic | schematic with extracted core |
+| A -40 dBm packet 20 ms after a 2 us burst of -20 dBm gives DIN its first-chip pulse | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic with extracted core |
+| Worst offset of a coupled ladder gate from VG just before that packet | no limit | 4.868e-07 | mV | tt | 1.901e-07 | 8.991e-07 | measured on the schematic (stretch) | schematic with extracted core |
+| High-pass corner of the baseband amplifier, set by its input DC paths | no limit | 36.479 | Hz | tt | 36.479 | 93.729 | measured on the schematic (stretch) | schematic |
 
 The first packet of the typical whole-receiver run is shown below, and the
 detector's input resistance against temperature after it, both from the same
@@ -111,8 +108,12 @@ make rx_typical
 make test
 ```
 
-`make` builds the gm/ID tables from the kit's devices and the logic's d_cosim
-library first. `make plots` redraws the datasheet figures in doc/figures/ from
+`make` builds the gm/ID tables from the kit's devices, the logic's d_cosim
+library and the Verilator builds of the behavioural model and the logic bench
+first. `make flow` takes the logic through the stock OpenROAD flow and
+`make logic_reset` runs its Icarus reset test. `make sensitivity` and
+`make false_wakes` run the model's long records at every corner, outside CI,
+and keep them in doc/records/ with the run that made them. `make plots` redraws the datasheet figures in doc/figures/ from
 the last sign-off run, with matplotlib. `bash .ci/run` runs what CI runs: the build, the tests, then
 `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
@@ -120,7 +121,9 @@ the last sign-off run, with matplotlib. `bash .ci/run` runs what CI runs: the bu
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator with ngspice's
-`vlnggen` script, Magic, Netgen and KLayout for the drawn core, Python 3.11
+`vlnggen` script, Icarus Verilog for the reset test, the stock
+OpenROAD-flow-scripts with Yosys and OpenROAD under `$FLOW_HOME` (default
+/opt/orfs/flow) for the logic, Magic, Netgen and KLayout for the drawn core, Python 3.11
 with NumPy, pytest, gdstk and the klayout module (`requirements.txt`), the
 sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed
 on this machine.
@@ -138,6 +141,10 @@ The table below lists where each part lives.
 | layout/ | gdstk script of the drawn ladder core, its finger merger and picture |
 | crossings/ | corner crossings run by `make crossings`, outside CI |
 | rtl/ | the decoder and correlator in SystemVerilog, and its d_cosim wrapper |
+| model/ | real-number SystemVerilog model of the whole receiver and its driver |
+| verif/ | self-checking logic bench on the model and the Icarus reset test |
+| flow/ | ORFS configuration, constraints and the flow script of the logic |
+| records/ | long model records run by `make sensitivity` and `make false_wakes` |
 | sizing/ | gm/ID tables swept from the kit and each block's sizes |
 | benches/ | ngspice decks and command benches named by the sign-off rows |
 | ratwake/ | measurement code of the command benches |
