@@ -15,7 +15,10 @@ RECEIVER_SV := model/model_pkg.sv model/frontend_model.sv model/bba_model.sv \
                model/ratwake_model.sv
 MODEL   := $(BUILD)/model/model_bench
 LOGIC   := $(BUILD)/logic/logic_bench
-VERILATE := verilator --cc --exe --build -O3 -CFLAGS -O2 -Wno-fatal -Wno-lint -Wno-style --prefix Vbench
+# The model never reads errno, and without it sqrt and log compile inline,
+# which takes a fifth off the model's time with the same results.
+VERILATE := verilator --cc --exe --build -O3 -CFLAGS "-O2 -fno-math-errno" \
+            -Wno-fatal -Wno-lint -Wno-style --prefix Vbench
 
 .PHONY: all tables cosim model logic layout extracted test rx_typical signoff flow logic_reset sensitivity false_wakes crossings plots layout_plot pending clean typical_parameters
 

@@ -50,49 +50,12 @@ def din_points(levels, chip, vdd):
 def deck(header, netlist, levels, chip, code, rate, vdd):
     din = din_points(levels, chip, vdd)
     enable = din[1][0] + ENABLE
-    pwl = " ".join(f"{t:.9g} {v:g}" for t, v in din)
-    pins = dict(cdr.ctrim_bits(code), RATE=rate)
-    sources = "\n".join(f"V{name.lower()} {name.lower()}_drive 0 {vdd * level:g}\n"
-                        f"R{name.lower()} {name.lower()}_drive {name.lower()} {cdr.PIN_RESISTANCE:g}"
-                        for name, level in pins.items())
     stop = SETTLE + (len(levels) + 2) * chip
     step = chip / 400
-    return f"""* cdr sampling phases, jittered Manchester data
-{header}
-{netlist}
-
-* ---------------------------------------------------------------------------
-* Options
-* ---------------------------------------------------------------------------
-
-.option method=gear
-
-* ---------------------------------------------------------------------------
-* Sources
-* ---------------------------------------------------------------------------
-
-Vdd      vdd       0 {vdd:g}
-Vdin     din_drive 0 PWL({pwl})
-Rdin     din_drive din {cdr.PIN_RESISTANCE:g}
-Ven      en_drive  0 PWL(0 0 {enable:.9g} 0 {enable + EDGE:.9g} {vdd:g})
-Ren      en_drive  en  {cdr.PIN_RESISTANCE:g}
-{sources}
-
-* ---------------------------------------------------------------------------
-* DUT
-* ---------------------------------------------------------------------------
-
-xdut vdd 0 din en rate ctrim3 ctrim2 ctrim1 ctrim0 clk ddin cdr
-
-* logic inputs of the decoder
-xclkn clk_load clk  0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xclkp clk_load clk  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xddn  ddin_load ddin 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xddp  ddin_load ddin vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-cw_din  din  0 5f
-cw_clk  clk  0 5f
-cw_ddin ddin 0 5f
-
+    return cdr.driven_deck(
+        "cdr sampling phases, jittered Manchester data", header, netlist,
+        " ".join(f"{t:.9g} {v:g}" for t, v in din),
+        f"0 0 {enable:.9g} 0 {enable + EDGE:.9g} {vdd:g}", code, rate, vdd) + f"""
 * ---------------------------------------------------------------------------
 * Measures
 * ---------------------------------------------------------------------------

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # model.py  Block benches, then sensitivity and false wakes on the model
 # ---------------------------------------------------------------------------
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +10,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ratwake import baseband, model, packets, spice  # noqa: E402
+
+
+def bench_cpu():
+    """CPU time of this bench and every simulation it ran."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
 
 def agreement(parameter_file, folder, transistor, power_dbm, points):
     """Model VOAMP step against the transistor step at the same power and timing.
@@ -46,7 +57,7 @@ def main():
         fitted = model.model_density(parameters["noise_freq_hz"], parameters,
                                      parameters["bba_gain"], parameters["bba_highpass_hz"],
                                      parameters["bba_lowpass_hz"])
-        print(f"model_noise_rms_mv = {1e3 * model.integrated_rms(parameters['noise_freq_hz'], fitted):.4f}")
+        print(f"model_noise_rms_mv = {1e3 * baseband.integrated_rms(parameters['noise_freq_hz'], fitted):.4f}")
 
         # sensitivity search
         def screen(power):
@@ -62,6 +73,7 @@ def main():
                   file=sys.stderr)
             print(f"sensitivity_dbm = {model.SEARCH_TOP_DBM:.2f}")
             print(f"model_cpu_s = {cpu:.1f}")
+            print(f"bench_cpu_s = {bench_cpu():.1f}")
             return
 
         # the long run at the found power, with both transistor steps beside it
@@ -116,6 +128,7 @@ def main():
         print(f"false_wakes_noise = {int(quiet['false_wakes'])}")
 
     print(f"model_cpu_s = {cpu:.1f}")
+    print(f"bench_cpu_s = {bench_cpu():.1f}")
     print(f"bench_wall_s = {time.monotonic() - started:.1f}")
 
 

@@ -19,6 +19,8 @@ module bba_model (
     real    highpass_share;
     real    lowpass_share;
     real    idle;
+    real    step_inputs  [$];
+    real    fall_levels  [$];
     real    lowest;
     real    highest;
     real    white_sigma;
@@ -73,8 +75,10 @@ module bba_model (
             highpass_share = 1.0 - $exp(-TWO_PI * value("bba_highpass_hz") * step_s);
             lowpass_share  = 1.0 - $exp(-TWO_PI * value("bba_lowpass_hz") * step_s);
             idle           = value("voamp_idle_v");
-            lowest         = value("voamp_min_v");
             highest        = value("voamp_max_v");
+            check_table("bba_step_input_v", "bba_fall_level_v");
+            read_table("bba_step_input_v", step_inputs);
+            read_table("bba_fall_level_v", fall_levels);
             white_sigma    = $sqrt(value("noise_white_v2_per_hz") / (2.0 * step_s));
             check_table("noise_pole_hz", "noise_pole_v2_per_hz");
             read_table("noise_pole_hz", pole_hz);
@@ -102,6 +106,13 @@ module bba_model (
             driven          = ladder + (noise_on ? input_noise() : 0.0);
             passed          = driven - highpass_state;
             highpass_state += passed * highpass_share;
+
+            // The input pair's tail follows the input common mode, so the
+            // floor of VOAMP rises as the ladder difference falls. It is
+            // read from the held steps at the present ladder difference,
+            // the first segment extended below the smallest step.
+            lowest = interpolate(step_inputs, fall_levels, ladder < 0.0 ? -ladder : ladder);
+            if (lowest > idle) lowest = idle;
 
             // the output pole sits at VOAMP, so its state stops at the swing
             linear         += (gain * passed - linear) * lowpass_share;

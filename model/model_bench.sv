@@ -54,23 +54,12 @@ module model_bench (
     logic   wu;
 
     ratwake_model receiver (
-        .tick      (tick),
-        .carrier   (carrier),
+        .*,
         .power_dbm (power),
-        .noise_on  (noise_on),
-        .seed      (seed),
         .rate      (rate_bit[0]),
         .len       (len_bit[0]),
         .thr       (threshold[8:0]),
-        .cw        (codeword),
-        .rst_n     (rst_n),
-        .voamp     (voamp),
-        .vthr      (vthr),
-        .din       (din),
-        .clk       (clk),
-        .ddin      (ddin),
-        .en        (en),
-        .wu        (wu)
+        .cw        (codeword)
     );
 
     // -----------------------------------------------------------------------

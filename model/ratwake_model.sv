@@ -57,16 +57,6 @@ module ratwake_model (
     );
 
     // logic RTL as it is synthesised
-    ratwake_logic logic_core (
-        .din   (din),
-        .clk   (clk),
-        .ddin  (ddin),
-        .rst_n (rst_n),
-        .len   (len),
-        .thr   (thr),
-        .cw    (cw),
-        .en    (en),
-        .wu    (wu)
-    );
+    ratwake_logic logic_core (.*);
 
 endmodule

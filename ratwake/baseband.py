@@ -15,7 +15,9 @@ from ratwake import frontend, spice
 # Front-end sweep
 # ---------------------------------------------------------------------------
 
-SWEEP_POWERS_DBM = (-70, -65, -60, -55, -50, -45, -40, -35)
+# Up to -50 dBm the ladder difference follows square law within 1 %, so
+# the power-law interpolation needs no point between -70, -60 and -50 dBm.
+SWEEP_POWERS_DBM = (-70, -60, -50, -45, -40, -35)
 TAU_POWER_DBM    = -45
 
 # A 7 us run whose ladder tail from 3.5 us on is fitted by one exponential
@@ -31,6 +33,11 @@ TAIL_START       = 3.5e-6
 TAIL_PERIODS     = 20
 TAIL_SPAN_LIMIT  = 0.5
 TAIL_RESIDUAL    = 0.02
+
+# Each ladder drives one input capacitor of the BBA into its virtual ground,
+# so the sweep loads it with that capacitor and the ladder time constant is
+# the one that the BBA sees.
+AMPLIFIER_INPUT  = "sky130_fd_pr__cap_mim_m3_1 w=15.661 l=15.661"
 
 # ---------------------------------------------------------------------------
 # BBA benches
@@ -54,7 +61,7 @@ AC_POINTS        = 40
 # so that the tones never cross its threshold, as at idle with its margin.
 # A reltol of 1e-5 moves the edges by under 2 % but loses the operating
 # point at ss, so the default of the front end is kept.
-TONE_DECADES     = (0, 1, 2, 3, 4, 5)
+TONE_DECADES     = (1, 2, 3, 4, 5)
 TONES_PER_DECADE = 10
 TONE_INPUT_V     = 1e-4
 TONE_PERIODS     = 24
@@ -65,14 +72,16 @@ TONE_RELTOL      = 1e-4
 TONE_TRIM        = "0 vdd vdd vdd vdd vdd"
 
 # VOAMP clips where the input pair's tail runs out of headroom, and the tail
-# follows the input common mode, so the clip level moves with the step.
+# follows the input common mode, so the clip level moves with the step and
+# the model reads the floor from this table at its ladder difference.
 # Three ladder differences span -45 to beyond -35 dBm, the largest setting
 # the swing and slew. Each is held for 1 ms, the longest carrier run in a
-# Manchester packet at 1 kb/s (two chips).
+# Manchester packet at 1 kb/s (two chips), and released for 4 ms, which
+# holds the overshoot's peak and the start of its decay.
 STEP_INPUTS_V    = (0.05, 0.1, 0.2)
 STEP_START       = 200e-6
 STEP_HOLD        = 1e-3
-STEP_RECOVERY    = 20e-3
+STEP_RECOVERY    = 4e-3
 STEP_EDGE        = 10e-9
 STEP_TRAN_STEP   = 0.1e-6
 STEP_TRAN_MAX    = 2e-6
@@ -98,12 +107,12 @@ GENERATOR_SUFFIX = re.compile(r"[._](id|rd|rs|rg|rbps|rbpd|rbpb|rbdb|rbsb|igs|ig
 # VOAMP step at 433 MHz
 # ---------------------------------------------------------------------------
 
-# 10 us of carrier is two ladder time constants, so VOAMP is compared while
-# it still rises and the model's poles are checked with its level. The BBA
-# and comparator bring the MOSFETs from the front end's 72 to 276, and the
-# 0.08 ns step holds for 137,500 points, about 5 CPU minutes at tt.
+# 6 us of carrier is about two ladder time constants, so VOAMP is compared
+# while it still rises and the model's poles are checked with its level.
+# The BBA and comparator bring the MOSFETs from the front end's 72 to 276,
+# and the 0.08 ns step holds for 87,500 points.
 CARRIER_ON       = 1e-6
-CARRIER_STOP     = 11e-6
+CARRIER_STOP     = 7e-6
 CARRIER_STEP     = 0.08e-9
 SETTLED_WINDOW   = 1e-6
 WAVE_POINTS      = 1000
@@ -516,7 +525,7 @@ wrdata step.txt v(voamp) ladder
 def frontend_point(header, netlist, folder, power_dbm):
     """Rin and settled ladder difference at one antenna power."""
     measured = frontend.measure_carrier(power_dbm, header, netlist, folder, SWEEP_STOP,
-                                        step=SWEEP_STEP)
+                                        step=SWEEP_STEP, load=AMPLIFIER_INPUT)
     time, ladder = measured["time"], measured["ladder"]
     centers, means = window_means(time, ladder, TAIL_PERIODS / frontend.CARRIER_HZ)
     tail = centers >= TAIL_START

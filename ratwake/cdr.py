@@ -17,6 +17,7 @@ PERIODS        = 4             # free-running periods in each search run
 SLOWEST        = 1.3           # longest untrimmed period, in chips
 RELEASE        = 5e-6
 PIN_RESISTANCE = 10e3
+LOGIC_INPUT_LOAD = "5f"
 
 
 class MeasurementError(RuntimeError):
@@ -41,6 +42,54 @@ def header_vdd(header_text):
     return float(match.group(1))
 
 
+def pin_sources(pins, vdd):
+    """A source and its series resistor for each held pin."""
+    return "\n".join(f"V{name.lower()} {name.lower()}_drive 0 {vdd * level:g}\n"
+                     f"R{name.lower()} {name.lower()}_drive {name.lower()} {PIN_RESISTANCE:g}"
+                     for name, level in pins.items())
+
+
+def driven_deck(title, header_text, netlist_text, din, enable, code, rate, vdd):
+    """The cdr with DIN and EN driven by PWL points, CTRIM and RATE held and
+    the decoder's inputs as its load; the caller's measures follow."""
+    return f"""* {title}
+{header_text}
+{netlist_text}
+
+* ---------------------------------------------------------------------------
+* Options
+* ---------------------------------------------------------------------------
+
+.option method=gear
+
+* ---------------------------------------------------------------------------
+* Sources
+* ---------------------------------------------------------------------------
+
+Vdd      vdd       0 {vdd:g}
+Vdin     din_drive 0 PWL({din})
+Rdin     din_drive din {PIN_RESISTANCE:g}
+Ven      en_drive  0 PWL({enable})
+Ren      en_drive  en  {PIN_RESISTANCE:g}
+{pin_sources(dict(ctrim_bits(code), RATE=rate), vdd)}
+
+* ---------------------------------------------------------------------------
+* DUT
+* ---------------------------------------------------------------------------
+
+xdut vdd 0 din en rate ctrim3 ctrim2 ctrim1 ctrim0 clk ddin cdr
+
+* logic inputs of the decoder
+xclkn clk_load clk  0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclkp clk_load clk  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xddn  ddin_load ddin 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xddp  ddin_load ddin vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+cw_din  din  0 {LOGIC_INPUT_LOAD}
+cw_clk  clk  0 {LOGIC_INPUT_LOAD}
+cw_ddin ddin 0 {LOGIC_INPUT_LOAD}
+"""
+
+
 def search_deck(header_text, netlist_text, rate, vdd):
     chip = CHIP_PERIOD[rate]
     stop = RELEASE + (PERIODS + 1) * SLOWEST * chip
@@ -51,9 +100,7 @@ def search_deck(header_text, netlist_text, rate, vdd):
                            for name, level in ctrim_bits(code).items())
         runs.append(f"{alters}\ntran {step:g} {stop:g} 0 {step:g}\n"
                     f"wrdata clk_{code}.txt v(clk)\ndestroy all")
-    sources = "\n".join(f"V{name.lower()} {name.lower()}_drive 0 0\n"
-                        f"R{name.lower()} {name.lower()}_drive {name.lower()} {PIN_RESISTANCE:g}"
-                        for name in ctrim_bits(0))
+    sources = pin_sources({name: 0 for name in ctrim_bits(0)}, vdd)
     control = "\n".join(runs)
     return f"""* cdr free-running period at every CTRIM code
 {header_text}

@@ -185,7 +185,7 @@ def read_columns(path, names):
     return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
 
 
-def _macro(header_text, netlist_text):
+def _macro(header_text, netlist_text, load=LADDER_LOAD):
     # At the default reltol of 1e-3 the coupled gates and VG drift by 4 to
     # 40 mV/us under a 433 MHz carrier, a Newton-tolerance artefact that
     # 1e-4 removes (1e-5 and 1e-6 agree with it within 0.1 %).
@@ -200,8 +200,8 @@ xptat     vdd 0 vcm vbn vbp irep ptat
 xdetector pin vcm irep vbn vedp vedn 0 detector
 
 * bba input capacitors
-xload_p   vedp 0 {LADDER_LOAD}
-xload_n   vedn 0 {LADDER_LOAD}
+xload_p   vedp 0 {load}
+xload_n   vedn 0 {load}
 """
 
 
@@ -227,10 +227,10 @@ vprobe    pad pin dc 0
 
 
 def carrier_deck(header_text, netlist_text, power_dbm, stop, save_from=0.0,
-                 step=CARRIER_STEP):
+                 step=CARRIER_STEP, load=LADDER_LOAD):
     """433 MHz from the antenna through the L-match and pad to the pin."""
     return f"""* 433 MHz front end at {power_dbm:g} dBm
-{_macro(header_text, netlist_text)}
+{_macro(header_text, netlist_text, load)}
 {match_network(carrier_source(power_dbm))}
 .control
 set wr_singlescale
@@ -268,11 +268,11 @@ wrdata substitute.txt ladder
 # ---------------------------------------------------------------------------
 
 def measure_carrier(power_dbm, header_text, netlist_text, folder, stop, save_from=0.0,
-                    step=CARRIER_STEP):
+                    step=CARRIER_STEP, load=LADDER_LOAD):
     """Pin amplitude, Rin, pin capacitance and ladder output at 433 MHz."""
     folder = Path(folder)
     name = f"carrier_{abs(power_dbm):g}dbm"
-    deck = carrier_deck(header_text, netlist_text, power_dbm, stop, save_from, step)
+    deck = carrier_deck(header_text, netlist_text, power_dbm, stop, save_from, step, load)
     spice.run(deck, folder / name, name)
     time, columns = read_columns(folder / name / "carrier.txt", ["v(pin)", "i(vprobe)", "ladder"])
 

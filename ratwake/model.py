@@ -74,7 +74,7 @@ class ModelError(spice.SimulationError):
 MODEL_KEYS = (
     "frontend_power_dbm", "frontend_ladder_v", "ladder_tau_s",
     "bba_gain", "bba_highpass_hz", "bba_lowpass_hz",
-    "voamp_idle_v", "voamp_min_v", "voamp_max_v",
+    "voamp_idle_v", "voamp_max_v", "bba_step_input_v", "bba_fall_level_v",
     "noise_white_v2_per_hz", "noise_pole_hz", "noise_pole_v2_per_hz",
     "comparator_trip_v", "comparator_overdrive_v",
     "comparator_delay_rise_s", "comparator_delay_fall_s",
@@ -173,15 +173,6 @@ def model_density(frequency, fitted, gain, highpass_hz, lowpass_hz):
         weight / (1 + (frequency / pole) ** 2)
         for pole, weight in zip(fitted["noise_pole_hz"], fitted["noise_pole_v2_per_hz"]))
     return source * bandpass_gain(frequency, gain, highpass_hz, lowpass_hz) ** 2
-
-
-def integrated_rms(frequency, density):
-    """Root of the density integrated by trapezoids."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.size < 2 or frequency.shape != density.shape or np.any(np.diff(frequency) <= 0):
-        raise ValueError("density needs rising frequencies of matching length")
-    return math.sqrt(float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency))))
 
 
 def points_per_chip(rate, fastest_tau_s):

@@ -56,7 +56,6 @@ NARROW_WIDTHS    = (0.3, 0.7)   # DIN pulses, in delay elements
 START_ENABLE     = 200e-9       # EN after the packet's first DIN rise, as in benches/cdr.py
 POINTS_PER_CHIP  = 2000
 PERIOD_SPREAD    = 0.01         # free periods within this fraction of their median
-LOGIC_INPUT_LOAD = "5f"
 
 
 # ---------------------------------------------------------------------------
@@ -362,8 +361,34 @@ def threshold_filter(header_text, netlist_text, folder, code, vdd, rate):
 # Comparator parameters
 # ---------------------------------------------------------------------------
 
+def driven_comparator(header_text, netlist_text, ladder="0", pins=None):
+    """The comparator with VOAMP driven from VCM, for the trim bench's ramps.
+
+    The trips are taken on VOAMP - VTHR, which the amplifier's gain and band
+    do not enter, so VOAMP is driven directly and a broken amplifier still
+    leaves the comparator measurable."""
+    return f"""{bias(header_text, netlist_text, "comparator trips with VOAMP driven")}
+.param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
+
+VRAMP   SOURCE  VCM    {ladder}
+RSOURCE SOURCE  VOAMP  {SOURCE_RESISTANCE:g}
+CSOURCE VOAMP   VSS    {SOURCE_LOAD:g}
+
+XCMP   VDD VSS VOAMP VBN RATE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DIN comparator
+CDIN   DIN   VSS   5f
+
+VRATE  RATE  0     0
+{pins or trim.trim_pins()}
+"""
+
+
+def driven_trips(header_text, netlist_text, folder, centres, name):
+    return trim.absolute_trips(header_text, netlist_text, folder, centres, name,
+                               front=driven_comparator, gain=-1.0)
+
+
 def rest_offset(folder, name):
-    """VOAMP - VTHR at rest, from the held-code runs of trim.absolute_trips."""
+    """VOAMP - VTHR at rest, from the held-code runs of driven_trips."""
     values = []
     for speed in ("fast", "slow"):
         figures = spice.parse_figures(trim.read_log(folder, f"{name}_{speed}"))
@@ -397,10 +422,10 @@ def comparator_parameters(header, netlist, folder):
         filters = {rate: pool.submit(limited, threshold_filter, header, netlist,
                                      folder / f"threshold_rate{rate}", idle, vdd, rate)
                    for rate in RATES}
-        offset = pool.submit(limited, trim.absolute_trips, trim_text, netlist, folder / "offset",
+        offset = pool.submit(limited, driven_trips, trim_text, netlist, folder / "offset",
                              {code: trim.expected_trip_mv(code, zero) for code in (zero - 1, zero)},
                              "absolute")
-        held = pool.submit(limited, trim.absolute_trips, header, netlist, folder / "held",
+        held = pool.submit(limited, driven_trips, header, netlist, folder / "held",
                            {idle: trim.expected_trip_mv(idle, zero)}, "held")
         absolute = offset.result()
         trim.check_zero(zero, absolute)
@@ -503,49 +528,10 @@ def pwl(moves, vdd, edge=DATA_EDGE):
 def clock_deck(header_text, netlist_text, code, rate, vdd, schedule):
     chip = CHIP_PERIOD[rate]
     step = chip / POINTS_PER_CHIP
-    din = pwl(din_transitions(schedule), vdd)
-    enable = pwl(enable_transitions(schedule), vdd)
-    pins = dict(cdr.ctrim_bits(code), RATE=rate)
-    sources = "\n".join(f"V{name.lower()} {name.lower()}_drive 0 {vdd * level:g}\n"
-                        f"R{name.lower()} {name.lower()}_drive {name.lower()} "
-                        f"{cdr.PIN_RESISTANCE:g}"
-                        for name, level in pins.items())
-    return f"""* cdr timing around DIN and EN edges
-{header_text}
-{netlist_text}
-
-* ---------------------------------------------------------------------------
-* Options
-* ---------------------------------------------------------------------------
-
-.option method=gear
-
-* ---------------------------------------------------------------------------
-* Sources
-* ---------------------------------------------------------------------------
-
-Vdd      vdd       0 {vdd:g}
-Vdin     din_drive 0 PWL({din})
-Rdin     din_drive din {cdr.PIN_RESISTANCE:g}
-Ven      en_drive  0 PWL({enable})
-Ren      en_drive  en  {cdr.PIN_RESISTANCE:g}
-{sources}
-
-* ---------------------------------------------------------------------------
-* DUT
-* ---------------------------------------------------------------------------
-
-xdut vdd 0 din en rate ctrim3 ctrim2 ctrim1 ctrim0 clk ddin cdr
-
-* logic inputs of the decoder
-xclkn clk_load clk  0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xclkp clk_load clk  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xddn  ddin_load ddin 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xddp  ddin_load ddin vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-cw_din  din  0 {LOGIC_INPUT_LOAD}
-cw_clk  clk  0 {LOGIC_INPUT_LOAD}
-cw_ddin ddin 0 {LOGIC_INPUT_LOAD}
-
+    return cdr.driven_deck(
+        "cdr timing around DIN and EN edges", header_text, netlist_text,
+        pwl(din_transitions(schedule), vdd), pwl(enable_transitions(schedule), vdd),
+        code, rate, vdd) + f"""
 * ---------------------------------------------------------------------------
 * Measures
 * ---------------------------------------------------------------------------

@@ -247,29 +247,33 @@ def ramp_times(centre_mv, rate):
     return [0, SETTLE, SETTLE + JUMP, start, start + rise, start + rise + fall]
 
 
-def ramp_levels(centre_mv):
-    """Source levels around the expected trip; VOAMP falls as VEDP rises."""
+def ramp_levels(centre_mv, gain=BBA_GAIN):
+    """Source levels around the expected trip; with the BBA's gain VOAMP
+    falls as VEDP rises, and a gain of -1 drives VOAMP itself."""
     window, overrun = spans(centre_mv)
     low = centre_mv - window
     high = centre_mv + window + overrun
     end = centre_mv - window - overrun
-    return [-level * 1e-3 / BBA_GAIN for level in (low, high, end)]
+    return [-level * 1e-3 / gain for level in (low, high, end)]
 
 
 RAMP_SOURCE = ("PWL(0 0 {ramp_t1} 0 {ramp_t2} {ramp_low} {ramp_t3} {ramp_low} "
                "{ramp_t4} {ramp_high} {ramp_t5} {ramp_end})")
 
 
-def offset_deck(header_text, netlist_text, centres, rate):
-    """One transient per code; centres maps code to the expected trip in mV."""
+def offset_deck(header_text, netlist_text, centres, rate, front=receiver, gain=BBA_GAIN):
+    """One transient per code; centres maps code to the expected trip in mV.
+
+    front builds the circuit around the comparator with the ramp as its
+    source, and gain is VOAMP over that source."""
     step = 1e-6 * RAMP_RATE / rate
-    lines = [receiver(header_text, netlist_text, ladder=RAMP_SOURCE),
+    lines = [front(header_text, netlist_text, ladder=RAMP_SOURCE),
              ".param ramp_low=0 ramp_high=0 ramp_end=0",
              ".param ramp_t1=1 ramp_t2=2 ramp_t3=3 ramp_t4=4 ramp_t5=5",
              ".save v(DIN) v(VOAMP) v(XCMP.VTHR) v(VDD)", ".control", "set num_threads=1"]
     for code, centre in centres.items():
         times = ramp_times(centre, rate)
-        levels = dict(zip(("low", "high", "end"), ramp_levels(centre)))
+        levels = dict(zip(("low", "high", "end"), ramp_levels(centre, gain)))
         lines += [f"alterparam ramp_{name}={value:.6g}" for name, value in levels.items()]
         lines += [f"alterparam ramp_t{index}={times[index]:.6g}" for index in range(1, 6)]
         lines += [set_code(code).strip(),
@@ -298,8 +302,9 @@ def trips_by_code(log_text, codes):
     return dict(zip(found, trips))
 
 
-def offsets(header_text, netlist_text, folder, centres, name, rate):
-    spice.run(offset_deck(header_text, netlist_text, centres, rate), folder, name)
+def offsets(header_text, netlist_text, folder, centres, name, rate, front=receiver,
+            gain=BBA_GAIN):
+    spice.run(offset_deck(header_text, netlist_text, centres, rate, front, gain), folder, name)
     return trips_by_code(read_log(folder, name), centres)
 
 
@@ -318,11 +323,14 @@ def extrapolate(fast, slow, fast_rate, slow_rate):
             for code in fast}
 
 
-def absolute_trips(header_text, netlist_text, folder, centres, name):
+def absolute_trips(header_text, netlist_text, folder, centres, name, front=receiver,
+                   gain=BBA_GAIN):
     """Trip points of a few codes at two slow rates, extrapolated to DC."""
     fast_rate, slow_rate = SLOW_RATES
-    fast = offsets(header_text, netlist_text, folder, centres, f"{name}_fast", fast_rate)
-    slow = offsets(header_text, netlist_text, folder, centres, f"{name}_slow", slow_rate)
+    fast = offsets(header_text, netlist_text, folder, centres, f"{name}_fast", fast_rate,
+                   front, gain)
+    slow = offsets(header_text, netlist_text, folder, centres, f"{name}_slow", slow_rate,
+                   front, gain)
     return extrapolate(fast, slow, fast_rate, slow_rate)
 
 

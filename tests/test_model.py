@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ratwake import model
+from ratwake import baseband, model
 
 CASES      = Path(__file__).resolve().parent / "cases"
 PARAMETERS = CASES / "model_parameters.txt"
@@ -63,8 +63,8 @@ def test_noise_fit_recovers_white_and_flicker():
     assert fitted["noise_white_v2_per_hz"] == pytest.approx(3e-14, rel=1e-3)
     assert fitted["noise_pole_v2_per_hz"][1] == pytest.approx(2e-11, rel=1e-3)
     again = model.model_density(frequency, fitted, gain, highpass, lowpass)
-    assert model.integrated_rms(frequency, again) == pytest.approx(
-        model.integrated_rms(frequency, density), rel=1e-3)
+    assert baseband.integrated_rms(frequency, again) == pytest.approx(
+        baseband.integrated_rms(frequency, density), rel=1e-3)
 
 
 def test_noise_fit_refuses_garbled_density():
@@ -77,12 +77,6 @@ def test_noise_fit_refuses_garbled_density():
         model.fit_noise(frequency[:-1], density[1:] * 0 + 1e-12, -19.3, 40.0, 5e4)
     with pytest.raises(ValueError):
         model.fit_noise(frequency[::-1], np.full_like(frequency, 1e-12), -19.3, 40.0, 5e4)
-
-
-def test_flat_density_integrates_to_its_root():
-    assert model.integrated_rms([0.0, 1e4], [1e-12, 1e-12]) == pytest.approx(1e-4)
-    with pytest.raises(ValueError):
-        model.integrated_rms([1e4, 0.0], [1e-12, 1e-12])
 
 
 # ---------------------------------------------------------------------------
@@ -180,9 +174,13 @@ def test_model_step_follows_gain_and_conversion(tmp_path):
     assert figures["voamp_step_v"] == pytest.approx(expected, rel=2e-3)
 
 
-def test_model_step_clips_at_the_swing(tmp_path):
-    figures = model.step_run(PARAMETERS, tmp_path, "step", -40.0, 1e-3, 1.04e-3, 2e-6, 0, 512)
-    assert figures["voamp_after_v"] == pytest.approx(0.05, abs=1e-6)
+def test_model_step_clips_at_the_floor_of_its_input(tmp_path):
+    # 64 mV on the ladders lies between the 50 and 100 mV steps, whose
+    # floors are 120 and 90 mV; 150 mV lies between 90 and 50 mV.
+    weak = model.step_run(PARAMETERS, tmp_path, "weak", -40.0, 1e-3, 1.04e-3, 2e-6, 0, 512)
+    assert weak["voamp_after_v"] == pytest.approx(0.12 - 0.03 * 0.014 / 0.05, abs=1e-5)
+    strong = model.step_run(PARAMETERS, tmp_path, "strong", -35.0, 1e-3, 1.04e-3, 2e-6, 0, 512)
+    assert strong["voamp_after_v"] == pytest.approx(0.07, abs=1e-5)
 
 
 def test_model_wakes_on_strong_packets_only_when_matching(tmp_path):

@@ -45,23 +45,11 @@ module logic_bench (
     logic         wu;
 
     ratwake_model receiver (
-        .tick      (tick),
-        .carrier   (carrier),
+        .*,
         .power_dbm (POWER_DBM),
         .noise_on  (1'b0),
         .seed      (64'd1),
-        .rate      (rate_bit[0]),
-        .len       (len),
-        .thr       (thr),
-        .cw        (cw),
-        .rst_n     (rst_n),
-        .voamp     (voamp),
-        .vthr      (vthr),
-        .din       (din),
-        .clk       (clk),
-        .ddin      (ddin),
-        .en        (en),
-        .wu        (wu)
+        .rate      (rate_bit[0])
     );
 
     // -----------------------------------------------------------------------

@@ -23,17 +23,7 @@ module ratwake_reset_tb;
     int unknown_in_reset;
     int unknown_after_release;
 
-    ratwake_logic dut (
-        .din   (din),
-        .clk   (clk),
-        .ddin  (ddin),
-        .rst_n (rst_n),
-        .len   (len),
-        .thr   (thr),
-        .cw    (cw),
-        .en    (en),
-        .wu    (wu)
-    );
+    ratwake_logic dut (.*);
 
     function automatic int unknown_outputs();
         return int'($isunknown(en)) + int'($isunknown(wu));
