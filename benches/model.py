@@ -97,9 +97,13 @@ def main():
         print(f"confirm_packets = {int(counts[power]['packets'])}")
         print(f"confirm_misses = {int(misses)}")
         if misses > model.ALLOWED_MISSES:
-            print(f"model: {int(misses)} misses at {power:g} dBm, the last power tried",
-                  file=sys.stderr)
-        print(f"sensitivity_dbm = {power:.2f}")
+            # no power tried holds the missed-detection ratio, so the figure
+            # is the top of the range, which fails the row
+            print(f"model: {int(misses)} misses at {power:g} dBm, the last power tried; no "
+                  f"power confirmed, {model.SEARCH_TOP_DBM:g} dBm given", file=sys.stderr)
+            print(f"sensitivity_dbm = {model.SEARCH_TOP_DBM:.2f}")
+        else:
+            print(f"sensitivity_dbm = {power:.2f}")
 
         # agreement at the confirmed power and at -40 dBm
         if power != found:

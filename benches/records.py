@@ -9,7 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ratwake import model, spice  # noqa: E402
 
-CURVE_TOP_DBM    = -35.0
+# At least 9 dB above the sensitivity that the sign-off run found at every
+# corner, so the curve opens with a ratio of zero.
+CURVE_TOP_DBM    = -44.0
 CURVE_LOW_DBM    = -62.0
 CURVE_STEP_DB    = 1.0
 CURVE_PACKETS    = 1000

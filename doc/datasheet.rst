@@ -576,11 +576,13 @@ The block benches that give the model its parameters are listed below.
      - ladder difference over -70 to -35 dBm at 433 MHz, Rin, ladder time
        constant
      - 433 MHz transients of the antenna, L-match, pad, detector with the
-       extracted ladder core and the PTAT, one for each 5 dB
+       extracted ladder core and the PTAT, at -70 dBm and each 5 dB from
+       -50 dBm, each ladder loaded with the amplifier's input capacitor
    * - amplifier
      - mid-band gain, high-pass and low-pass edges, idle level, output swing
-     - tones of 0.1 mV, 10 a decade from 1 Hz to 1 MHz, with the comparator
-       as load, and input steps of 50 to 200 mV each way
+       with its floor against the ladder difference
+     - tones of 0.1 mV, 10 a decade from 10 Hz to 1 MHz, with the comparator
+       as load, and input steps of 50, 100 and 200 mV each way held for 1 ms
    * - noise
      - density at VOAMP, fitted as an input-referred white part and one
        coloured pole a decade from 1 Hz
@@ -588,7 +590,8 @@ The block benches that give the model its parameters are listed below.
    * - comparator
      - idle trip after the trim procedure, response time against overdrive
        each way, threshold time constant and slew at both rates
-     - trim search at 27 C and 1.8 V, then steps of 1 to 300 mV at the corner
+     - trim search at 27 C and 1.8 V through the amplifier at rest, then
+       trip ramps and steps of 1 to 300 mV driven at VOAMP at the corner
        with the idle code held
    * - oscillator
      - period, clock high time, delay element, restart after a DIN edge,
@@ -609,24 +612,27 @@ ngspice has no noise in transient and the comparator and oscillator are
 clocked by the data, so the model's noise is an estimate from .noise at the
 idle operating point. It is synthesised from fixed seeds with xorshift64*
 and the polar method, and passes through the model's amplifier poles, so its
-spectrum at VOAMP follows the .noise density within the fit. The time step
-is the largest power-of-two fraction of a chip within half the fastest time
-constant that shapes the noise reaching the comparator, which keeps the
-noise's variance within 3 % of the continuous one. The amplifier's input
+spectrum at VOAMP follows the .noise density within the fit. Each pole is
+discretised exactly and the white part's variance is set for the output pole
+at the step, so the noise's variance at the comparator is the continuous
+one. The time step is the largest power-of-two fraction of a chip within
+half the fastest time constant that shapes that noise, so that a noise
+excursion is held against the comparator's response time about as briefly
+as it lasts. The amplifier's input
 pair dominates the noise in the band, then its mirror load, the input paths
 and the ladders.
 
 6.3 Limits of the model
 -----------------------
 
-The model's amplifier clips its output at the bench's swing and its output
-pole stops at the swing, but its input node does not wind up. The
-transistor amplifier, held clipped for 1 ms by a large step, leaves VOAMP
-up to 0.39 V below idle for more than 20 ms. Packets near the sensitivity
-do not clip, but the false-wake figures at -40 dBm are taken without this
-recovery. The front-end sweep loads the ladders with 2 pF of MIM where the
-amplifier's input is about 0.5 pF, so the model's ladder time constant is
-about 25 % longer than in the whole-receiver transient.
+The model's amplifier clips its output at a floor read from the held steps
+at the present ladder difference, since the input pair's tail follows the
+input common mode, and its output pole stops at the swing. Its input node
+does not wind up. In the sign-off run of revision bb85768, whose amplifier
+bench watched 20 ms after each release, a 200 mV input step held for 1 ms
+left VOAMP 0.33 to 0.46 V below idle 20 ms after its release, and the bench
+now watches 4 ms. Packets near the sensitivity do not clip, but the
+false-wake figures at -40 dBm are taken without this recovery.
 
 7. Logic
 ========

@@ -654,19 +654,41 @@ it still rises, for about 5 minutes.
 The sign-off run gave a model VOAMP step of -455 mV against -379 mV from the
 transistors at ff and -40 dBm, 1.60 dB against the row's 1.5 dB, while tt and
 ss gave 1.08 and 0.72 dB and every found power agreed within 0.6 dB. The
-model's swing is the floor of a 200 mV amplifier step (65 mV at ff). The
+model's swing was the floor of a 200 mV amplifier step (65 mV at ff). The
 amplifier's tail follows the input common mode, so the floor rises for a
 smaller step (139 mV for 50 mV at ff), and -40 dBm gives 50 mV on the
-ladders. This is the first recorded attempt. The amplifier bench already
-prints the floor for 50, 100 and 200 mV steps, and the next build takes the
-floor from that table at the ladder's level.
+ladders. That run was the first recorded attempt.
+
+In the second the model reads the floor from the bench's 50, 100 and 200 mV
+steps at the present ladder difference, the first segment extended below
+50 mV. Read that way from the first run's tables, the floors give steps of
+-458, -546 and -381 mV at tt, ss and ff against -458, -546 and -379 mV from
+the transistors. A hand run of the model bench at tt then gave 0.12 dB.
 
 9.6 Planted amplifier fault not caught
 --------------------------------------
 
 In the sign-off run the fault with Cin and Cf exchanged made the model bench
-exit at every corner. The comparator's trim measures its trip with a ramp
+exit at every corner. The comparator's trim measured its trip with a ramp
 driven through the amplifier, and with a gain of about 1/25 DIN no longer
-crosses in the ramp's window, so a measure fails before the sensitivity
-search and the run gives no figure, which is no catch. Driving the trip
-ramp at VOAMP would keep the comparator's figures apart from the amplifier.
+crossed in the ramp's window, so a measure failed before the sensitivity
+search and the run gave no figure, which is no catch. The model's
+comparator trips are now taken with VOAMP driven from VCM through 100 kohm,
+since VOAMP - VTHR, on which they are read, holds neither the amplifier's
+gain nor its band. The zero-code search still runs through the amplifier at
+rest. At tt the held code's trip moved from -7.79 to -7.80 mV. With the fault
+applied by hand at tt, the bench found both band edges of the broken
+amplifier beyond the tones, no packet woke at -35 dBm, and it printed that
+power after 2 minutes 15 seconds.
+
+9.7 Ladder time constant in the model
+-------------------------------------
+
+The front-end sweep loaded each ladder with 2 pF of MIM, the front end
+bench's stand-in for the amplifier. The amplifier's input capacitor is
+15.66 um square (about 0.5 pF) into its virtual ground, so the model's ladder
+time constant was 4.27 us at tt where the amplifier sees about 3.6 us, and
+the model's VOAMP lagged the transistors' by 0.4 to 0.6 dB at the found
+powers. The sweep now loads each ladder with the amplifier's input capacitor
+and gives 3.58 us at tt. The front end's own bench keeps its 2 pF, so its
+stretch row for the ladder time constant reads that load.

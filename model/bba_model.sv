@@ -45,7 +45,9 @@ module bba_model (
     // and first-order coloured parts, each an exact AR(1) sequence, so the
     // amplifier's own band edges shape it as they shape the signal. A pole
     // far below the step rate is updated only every few steps, at most
-    // 1/20 of its time constant apart, and held between updates.
+    // 1/20 of its time constant apart, and held between updates. The white
+    // part is held over each step, and its variance is set so that behind
+    // the output pole it has the continuous process's variance at any step.
     function automatic real input_noise();
         real total;
         total = white_sigma * normal(source);
@@ -79,7 +81,8 @@ module bba_model (
             check_table("bba_step_input_v", "bba_fall_level_v");
             read_table("bba_step_input_v", step_inputs);
             read_table("bba_fall_level_v", fall_levels);
-            white_sigma    = $sqrt(value("noise_white_v2_per_hz") / (2.0 * step_s));
+            white_sigma    = $sqrt(value("noise_white_v2_per_hz") * TWO_PI * value("bba_lowpass_hz") / 4.0
+                                   * (2.0 - lowpass_share) / lowpass_share);
             check_table("noise_pole_hz", "noise_pole_v2_per_hz");
             read_table("noise_pole_hz", pole_hz);
             read_table("noise_pole_v2_per_hz", pole_density);

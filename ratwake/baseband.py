@@ -15,20 +15,19 @@ from ratwake import frontend, spice
 # Front-end sweep
 # ---------------------------------------------------------------------------
 
-# Up to -50 dBm the ladder difference follows square law within 1 %, so
-# the power-law interpolation needs no point between -70, -60 and -50 dBm.
-SWEEP_POWERS_DBM = (-70, -60, -50, -45, -40, -35)
+# Up to -50 dBm the ladder difference follows square law within 1.5 %, so
+# the power-law interpolation between -70 and -50 dBm reads within 0.6 % of
+# the points between them.
+SWEEP_POWERS_DBM = (-70, -50, -45, -40, -35)
 TAU_POWER_DBM    = -45
 
-# A 7 us run whose ladder tail from 3.5 us on is fitted by one exponential
-# gives the settled difference within 0.3 % at tt and 1 % at ss of a fit
-# to the tail of a 16 us run, for about 45 s of CPU a point. At tt, 6 us
-# reads within 0.4 % at -45 dBm and 0.7 % at -70 dBm of a 0.04 ns, reltol
-# 1e-5 reference. The tail's time constant is 4.6 us at tt and 6 us at ss,
-# so waiting for it would take 16 us and still read 3 % low, and a 0.16 ns
-# step reads 1.3 % low.
+# A 6 us run whose ladder tail from 3.5 us on is fitted by one exponential
+# gives the settled difference within 0.3 % of a 7 us run at tt and ss, at
+# -45 and -70 dBm, for about 40 s of CPU a point. With the 2 pF load that
+# the front end's bench uses, 7 us read within 0.3 % at tt and 1 % at ss of
+# a fit to the tail of a 16 us run, and a 0.16 ns step read 1.3 % low.
 SWEEP_STEP       = 0.08e-9
-SWEEP_STOP       = 7e-6
+SWEEP_STOP       = 6e-6
 TAIL_START       = 3.5e-6
 TAIL_PERIODS     = 20
 TAIL_SPAN_LIMIT  = 0.5
@@ -111,8 +110,8 @@ GENERATOR_SUFFIX = re.compile(r"[._](id|rd|rs|rg|rbps|rbpd|rbpb|rbdb|rbsb|igs|ig
 # while it still rises and the model's poles are checked with its level.
 # The BBA and comparator bring the MOSFETs from the front end's 72 to 276,
 # and the 0.08 ns step holds for 87,500 points.
-CARRIER_ON       = 1e-6
-CARRIER_STOP     = 7e-6
+CARRIER_ON       = 0.3e-6
+CARRIER_STOP     = 6.3e-6
 CARRIER_STEP     = 0.08e-9
 SETTLED_WINDOW   = 1e-6
 WAVE_POINTS      = 1000

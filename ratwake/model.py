@@ -24,7 +24,6 @@ THRESHOLD       = 248
 RATE            = 0
 SEARCH_TOP_DBM  = -35.0
 SEARCH_LOW_DBM  = -70.0
-COARSE_DB       = 2.0
 FINE_DB         = 0.5
 SCREEN_PACKETS  = 200
 CONFIRM_PACKETS = 10000
@@ -178,8 +177,12 @@ def model_density(frequency, fitted, gain, highpass_hz, lowpass_hz):
 def points_per_chip(rate, fastest_tau_s):
     """Fewest points a chip, a power of two, with a step within tau/2.
 
-    With each pole discretised exactly, white noise through a pole sampled
-    at tau/2 keeps its variance within 3 % of the continuous one."""
+    Each pole is discretised exactly and the white noise's variance is set
+    for the output pole at the step, so the noise's variance at the
+    comparator is the continuous one at any step. The step sets how finely
+    a noise excursion is held against the comparator's response time: at
+    ff a step within tau instead raised the misses that noise-driven starts
+    cause from 7 to 11 in 10,000 packets."""
     if not fastest_tau_s > 0:
         raise ValueError("the fastest time constant must be positive")
     chip = packets.CHIP_PERIOD[rate]
@@ -304,21 +307,27 @@ def step_run(parameter_file, folder, name, power_dbm, carrier_on_s, carrier_off_
 # Sensitivity search
 # ---------------------------------------------------------------------------
 
-def search(passes, top=SEARCH_TOP_DBM, lowest=SEARCH_LOW_DBM, coarse=COARSE_DB, fine=FINE_DB):
-    """Lowest power that passes the screen, or None when the top fails.
+def search(passes, top=SEARCH_TOP_DBM, lowest=SEARCH_LOW_DBM, fine=FINE_DB):
+    """Lowest power on the grid of fine steps that passes the screen, or None
+    when the top fails.
 
-    passes(power) screens one power. The search walks down in coarse steps
-    from the top of its range, then in fine steps below the last coarse
-    power that passed."""
+    passes(power) screens one power. After the top and the bottom of the
+    range, each screen halves the span between the lowest power that passed
+    and the highest that failed. A screen below the edge stops at its first
+    miss, so the failing half costs little."""
     if not passes(top):
         return None
-    power = top
-    while power - coarse >= lowest - 1e-9 and passes(power - coarse):
-        power -= coarse
-    failed = power - coarse
-    while power - fine > failed + 1e-9 and power - fine >= lowest - 1e-9 and passes(power - fine):
-        power -= fine
-    return power
+    steps = round((top - lowest) / fine)
+    if passes(top - steps * fine):
+        return top - steps * fine
+    passing, failing = 0, steps
+    while failing - passing > 1:
+        middle = (passing + failing) // 2
+        if passes(top - middle * fine):
+            passing = middle
+        else:
+            failing = middle
+    return top - passing * fine
 
 
 def confirm(misses_at, power, top=SEARCH_TOP_DBM, fine=FINE_DB,

@@ -24,7 +24,7 @@ BBA_GAIN      = 19.3        # VOAMP over the ladder difference
 STEP_SPAN_MV   = 100.0      # first sweep's half-span, past code 31 at 2.5 mV a step
 STEP_COARSE_MV = 2.0        # and its spacing
 STEP_WINDOW_MV = 1.0        # half-span around each code's predicted trip
-STEP_POINT_MV  = 0.25       # and its spacing
+STEP_POINT_MV  = 0.5        # and its spacing, within 1 uV of 0.25 mV
 
 
 # ---------------------------------------------------------------------------

@@ -135,6 +135,13 @@ def test_search_finds_the_edge_from_either_side():
     assert model.search(lambda power: power >= -80.0) == -70.0
 
 
+def test_search_screens_few_powers():
+    tried = []
+    assert model.search(lambda power: tried.append(power) or power >= -55.5) == -55.5
+    assert tried[:2] == [model.SEARCH_TOP_DBM, model.SEARCH_LOW_DBM]
+    assert len(tried) <= 9
+
+
 def test_search_stops_at_the_top():
     tried = []
     assert model.search(lambda power: tried.append(power) or False) is None
@@ -181,6 +188,24 @@ def test_model_step_clips_at_the_floor_of_its_input(tmp_path):
     assert weak["voamp_after_v"] == pytest.approx(0.12 - 0.03 * 0.014 / 0.05, abs=1e-5)
     strong = model.step_run(PARAMETERS, tmp_path, "strong", -35.0, 1e-3, 1.04e-3, 2e-6, 0, 512)
     assert strong["voamp_after_v"] == pytest.approx(0.07, abs=1e-5)
+
+
+def test_model_noise_keeps_its_variance_at_any_step(tmp_path):
+    # White noise of 3.4e-14 V2/Hz behind a gain of 19.3 and a 50 kHz pole
+    # has 0.997 mV rms; a coarse step of 2.5 time constants held its
+    # uncompensated variance to 0.69 of that.
+    white_only = tmp_path / "white.txt"
+    lines = [line for line in PARAMETERS.read_text().splitlines()
+             if not line.startswith("noise_pole_v2_per_hz")]
+    white_only.write_text("\n".join(lines + ["noise_pole_v2_per_hz 0"] * 3) + "\n")
+    expected = math.sqrt(3.4e-14 * 19.3 ** 2 * 50e3 * math.pi / 2)
+    for points in (64, 512):
+        settings = model.common_settings(0, points, 7)
+        settings.update(mode="noise", duration="0.2", power="-70", wave="wave.txt")
+        model.run(white_only, tmp_path / f"noise_{points}", "noise", ["simulated_s"], **settings)
+        wave = np.loadtxt(tmp_path / f"noise_{points}" / "wave.txt", usecols=(0, 2))
+        settled = wave[wave[:, 0] > 0.02, 1]
+        assert np.std(settled) == pytest.approx(expected, rel=0.03)
 
 
 def test_model_wakes_on_strong_packets_only_when_matching(tmp_path):
