@@ -76,7 +76,14 @@ def main():
             print(f"bench_cpu_s = {bench_cpu():.1f}")
             return
 
-        # the long run at the found power, with both transistor steps beside it
+        # the long run at the found power, with both transistor steps and the
+        # false-wake runs beside it
+        false_points = model.points_per_chip(model.FALSE_RATE, model.fastest_tau(parameters))
+        wrong = pool.submit(model.packets_run, parameter_file, folder, "false_packets",
+                            model.FALSE_POWER_DBM, model.FALSE_PACKETS, model.FALSE_RATE,
+                            false_points, kind="mixed")
+        quiet = pool.submit(model.noise_run, parameter_file, folder, model.NOISE_SECONDS,
+                            model.RATE, points)
         strong = pool.submit(baseband.voamp_step, header, netlist, folder / "step_transistor_40dbm",
                              model.FALSE_POWER_DBM)
         weak = pool.submit(baseband.voamp_step, header, netlist, folder / "step_transistor_found",
@@ -117,15 +124,12 @@ def main():
         print(f"baseband_error_db = {max(errors):.4f}")
 
         # false wakes
-        wrong = model.packets_run(parameter_file, folder, "false_packets", model.FALSE_POWER_DBM,
-                                  model.FALSE_PACKETS, model.FALSE_RATE,
-                                  model.points_per_chip(model.FALSE_RATE, model.fastest_tau(parameters)),
-                                  kind="mixed")
+        wrong = wrong.result()
         cpu += wrong["cpu_s"]
         print(f"false_packets_sent = {int(wrong['packets'])}")
         print(f"false_wakes_packets = {int(wrong['wakes'] + wrong['false_wakes'])}")
 
-        quiet = model.noise_run(parameter_file, folder, model.NOISE_SECONDS, model.RATE, points)
+        quiet = quiet.result()
         cpu += quiet["cpu_s"]
         print(f"noise_seconds = {quiet['simulated_s']:.2f}")
         print(f"noise_starts = {int(quiet['starts'])}")

@@ -645,8 +645,26 @@ discretised exactly, so a step of half the time constant keeps the noise's
 variance within 3 %, and 512 points a chip halve the model's time. The
 non-matching packets run at 8.192 kb/s, for which the specification gives no
 rate, and cost a quarter as much. The 433 MHz agreement transient took 12
-CPU minutes with 26 us of carrier. It now compares VOAMP after 10 us, while
-it still rises, for about 5 minutes.
+CPU minutes with 26 us of carrier. It then compared VOAMP after 10 us, while
+it still rose, for about 5 minutes.
+
+The sign-off run of ``.ci/run`` on revision 06afcaf took 37 minutes 13
+seconds on 8 cores. Each corner's model bench ran 19 to 20 minutes beside the
+other benches and used about 2,300 CPU seconds, of which 1,060 went to the
+model itself. The model is now built without errno for its math, which
+inlines sqrt and log and takes a fifth off its time with the same results.
+The search halves its range at each screen in place of walking down. The
+front-end sweep has 5 points of 6 us, the tones start at 10 Hz, the
+amplifier's steps are watched for 4 ms after their release, and the
+agreement transient has 0.3 us of idle before 6 us of carrier.
+
+A step within the time constant (256 points a chip) was tried, with the white
+noise's variance set for the output pole so that the noise's variance at the
+comparator stays exact. By hand at ff it missed 15 packets in 10,000 at
+-53 dBm and the same 11 at -52.5, -52 and -51.5 dBm (section 9.8), where 512
+points missed 7 at -52.5 dBm, so noise excursions held over the coarser step
+start receptions more often than the finer step does. The model keeps 512 points
+and the variance setting.
 
 9.5 Agreement at ff and -40 dBm
 -------------------------------
@@ -692,3 +710,20 @@ the model's VOAMP lagged the transistors' by 0.4 to 0.6 dB at the found
 powers. The sweep now loads each ladder with the amplifier's input capacitor
 and gives 3.58 us at tt. The front end's own bench keeps its 2 pF, so its
 stretch row for the ladder time constant reads that load.
+
+9.8 Misses from noise-driven starts at ff
+-----------------------------------------
+
+At ff the noise at VOAMP is 2.57 mV rms and the trip at the idle code lies
+6.45 mV from rest, so the model's noise alone started 45 receptions in 60 s
+in the sign-off run. Each such start decodes its start bit from noise and
+aborts within about a bit, and a packet whose start bit falls in that time
+is missed. This gives a floor of misses that does not move with the power:
+with 256 points a chip the same 11 packets of the 10,000 were missed at
+-52.5, -52 and -51.5 dBm. With 512 points 7 were missed at -52.5 dBm, and the
+sign-off runs at ff confirmed -53 dBm with 9 and 10 misses, where the row
+allows 10. A Gaussian estimate gives about ten times fewer noise starts for
+one code more of idle margin, at the cost of 2 mV more signal at VOAMP. The
+trim procedure keeps 3 codes, with which every whole-receiver and trim row
+was signed off.
+

@@ -358,7 +358,7 @@ def agreement_db(model_step_v, transistor_step_v):
 # Block benches
 # ---------------------------------------------------------------------------
 
-BLOCK_WORKERS = 4
+BLOCK_WORKERS = 6
 
 
 def block_parameters(header, netlist, folder, pool):
