@@ -155,8 +155,8 @@ chip, since EN clears one bit after WU.
 ==================
 
 The table below lists every figure that the sign-off run of ``.ci/run``
-measured on a clean clone of revision 8a4403f (signoff run
-signoff/ratwake.toml, 36 minutes on 8 cores with the planted faults). The
+measured on a clean clone of revision dad8619 (signoff run
+signoff/ratwake.toml, 32 minutes on 8 cores with the planted faults). The
 Status column is the sign-off command's and reads "on the schematic" for
 every row, and the Source column says where each figure comes from: the
 schematic, the schematic with the ladder core extracted from its drawn
@@ -298,10 +298,10 @@ case.
      - model
    * - Baseband amplitude of the model against the transistors
      - at most 1.5
-     - 1.5987
+     - 0.2255
      - dB
-     - ff
-     - missed on the schematic
+     - ss
+     - met on the schematic
      - model and schematic with extracted core
    * - Failed checks of the self-checking logic bench around the model
      - at most 0
@@ -431,7 +431,7 @@ case.
      - schematic
    * - Largest error of a trim step against 2 mV, over all codes at 27 C
      - at most 10
-     - 20.785
+     - 20.77
      - %
      - tt sample 21
      - missed on the schematic
@@ -487,13 +487,21 @@ case.
      - schematic
 
 The model's sensitivity at 1 kb/s is -55.5, -56.5 and -53.0 dBm at tt, ss and
-ff, each confirmed by 10,000 packets with 5, 1 and 9 misses. The model's
-VOAMP step is within 1.5 dB of the transistors at every found power, and at
--40 dBm it is 1.08, 0.72 and 1.60 dB off at tt, ss and ff. The ff figure
-misses its row, because the model clips at the floor of the largest
-amplifier step (section 6.3). The logic through the flow has 455 cells in a
-core of 11,031 um2, 2.1 nW of leakage at tt, and a clear pulse 0.49 ns wider
-than the reset pin's minimum at the fast corner.
+ff, each confirmed by 10,000 packets with 9, 1 and 10 misses. At ff the
+misses come from receptions that noise alone starts just before a packet,
+a floor that does not fall with power (design notes, section 9.8), so that
+corner meets its 10 misses with no spare. The model's VOAMP step is within
+0.23 dB of the transistors at every found power and at -40 dBm, where the
+model clips at a floor read at the ladder's level. The logic through the
+flow has 455 cells in a core of 11,031 um2, 2.1 nW of leakage at tt, and a
+clear pulse 0.49 ns wider than the reset pin's minimum at the fast corner.
+
+The missed-detection ratio against antenna power, from the model at every
+corner and both rates (``make sensitivity``, section 6.4), is shown below.
+A power at which no packet was missed is drawn as an open marker at the
+foot of the plot.
+
+.. image:: figures/sensitivity.png
 
 The trim step row is missed under mismatch. The trim's unit currents spread
 between their copies, and the error collects at the carries into the two
@@ -534,10 +542,10 @@ CI, slow and cold at 1.98 V, fast and hot at 1.62 V, and each process with
 the opposite passives. The design notes, section 8, give those figures.
 
 The threshold compared with > in place of >= is planted in the logic and
-fails the logic bench. Cin and Cf exchanged in the amplifier are planted too,
-but the model bench stops on a failed measure of the trimmed comparator
-before the sensitivity search, so that fault is not caught and stands in the
-pending list with the agreement row at ff and the trim step row.
+fails the logic bench. Cin and Cf exchanged in the amplifier are planted too.
+The model bench then finds both band edges of the broken amplifier beyond
+its tones, nothing wakes at -35 dBm, the top of its search, at any corner,
+and the sensitivity row fails.
 
 5.1 Drawn core
 --------------
@@ -562,6 +570,20 @@ module a block under model/ and steps at a fixed number of points a chip,
 each pole discretised exactly. The model bench (benches/model.py) first runs
 the block benches below at the corner, on the same models and netlists as
 the sign-off rows, and writes their figures to the model's parameter file.
+
+The bench then sends 256-bit packets at 1 kb/s with THR 248, 50 ms apart.
+A screen of 200 packets passes a power when none is missed, and the search
+halves the span between -70 and -35 dBm down to 0.5 dB. 10,000 packets at
+the power found must then miss at most 10, or the next 0.5 dB up is tried,
+up to three times, and if none holds the bench gives -35 dBm, which fails
+the row. Beside that run the bench compares the model's VOAMP step with a
+433 MHz transistor transient of the match, detector, amplifier and
+comparator at the power found and at -40 dBm, sends 10,000 non-matching
+packets at -40 dBm and 8.192 kb/s (half of them one error beyond THR), and
+runs 60 s of noise alone. In the sign-off run of revision dad8619 each
+corner's bench took about 16 minutes beside the other benches and about
+1,900 CPU seconds, of which 920 to 935 went to the model at a step of
+0.98 us.
 
 The block benches that give the model its parameters are listed below.
 
@@ -633,6 +655,79 @@ bench watched 20 ms after each release, a 200 mV input step held for 1 ms
 left VOAMP 0.33 to 0.46 V below idle 20 ms after its release, and the bench
 now watches 4 ms. Packets near the sensitivity do not clip, but the
 false-wake figures at -40 dBm are taken without this recovery.
+
+6.4 Records
+-----------
+
+``make sensitivity`` and ``make false_wakes`` run the model bench's block
+benches and then long records at tt, ss and ff, outside CI. Both were run at
+revision a9366ad, with the documents and the logic bench's parameter file
+changed in the working tree, and their tables are kept in
+doc/records/sensitivity.csv and doc/records/false_wakes.csv. The curve steps
+down from -44 dBm in 1 dB steps with up to 1000 packets a point, each of the
+four workers stopping after 25 misses, until every packet is missed.
+
+At 1 kb/s the curve crosses 1e-3 between -55 and -56 dBm at tt, -56 and
+-57 dBm at ss and -53 and -54 dBm at ff, which agrees with the sign-off
+figures. At 8.192 kb/s tt and ff lose their packets within 1 dB of where
+they do at 1 kb/s, but at ss the model missed every packet at -44 dBm.
+In the first chips of a packet the threshold has not yet left idle, DIN
+falls 0.2 to 0.33 chip after the carrier stops, and CLK, which rises 0.78
+chip after each DIN edge at that corner and rate, then samples the wrong
+chip. The whole-receiver transient at ss and 8.192 kb/s woke on both of its
+16-bit packets at -40 dBm. Whether 256-bit packets at that corner and rate
+are lost on the transistors too is open (design notes, section 9.9). The
+specification sets its sensitivity at 1 kb/s only.
+
+The false-wake record is listed below. No corner woke on any of the 10,000
+non-matching packets at -40 dBm or in 60 s of noise, at either rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 18 18 18 16
+
+   * - Corner
+     - Rate
+     - Packets
+     - Wakes on packets
+     - Noise starts in 60 s
+     - Wakes on noise
+   * - tt
+     - 1 kb/s
+     - 10,000
+     - 0
+     - 0
+     - 0
+   * - tt
+     - 8.192 kb/s
+     - 10,000
+     - 0
+     - 0
+     - 0
+   * - ss
+     - 1 kb/s
+     - 10,000
+     - 0
+     - 0
+     - 0
+   * - ss
+     - 8.192 kb/s
+     - 10,000
+     - 0
+     - 0
+     - 0
+   * - ff
+     - 1 kb/s
+     - 10,000
+     - 0
+     - 48
+     - 0
+   * - ff
+     - 8.192 kb/s
+     - 10,000
+     - 0
+     - 29
+     - 0
 
 7. Logic
 ========

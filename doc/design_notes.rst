@@ -681,7 +681,9 @@ In the second the model reads the floor from the bench's 50, 100 and 200 mV
 steps at the present ladder difference, the first segment extended below
 50 mV. Read that way from the first run's tables, the floors give steps of
 -458, -546 and -381 mV at tt, ss and ff against -458, -546 and -379 mV from
-the transistors. A hand run of the model bench at tt then gave 0.12 dB.
+the transistors. A hand run of the model bench at tt then gave 0.12 dB, and
+the sign-off run of revision dad8619 gave 0.07, 0.23 and 0.15 dB at tt, ss
+and ff, the worse of the found power and -40 dBm.
 
 9.6 Planted amplifier fault not caught
 --------------------------------------
@@ -697,7 +699,9 @@ gain nor its band. The zero-code search still runs through the amplifier at
 rest. At tt the held code's trip moved from -7.79 to -7.80 mV. With the fault
 applied by hand at tt, the bench found both band edges of the broken
 amplifier beyond the tones, no packet woke at -35 dBm, and it printed that
-power after 2 minutes 15 seconds.
+power after 2 minutes 15 seconds. In the sign-off run of revision dad8619 the
+fault failed the sensitivity row at every corner, each faulted bench using
+525 to 596 CPU seconds.
 
 9.7 Ladder time constant in the model
 -------------------------------------
@@ -727,3 +731,27 @@ one code more of idle margin, at the cost of 2 mV more signal at VOAMP. The
 trim procedure keeps 3 codes, with which every whole-receiver and trim row
 was signed off.
 
+9.9 Model misses every packet at ss and 8.192 kb/s
+--------------------------------------------------
+
+The sensitivity record (``make sensitivity`` at revision a9366ad) missed
+every 8.192 kb/s packet at ss and -44 dBm, with 2,720 receptions started for
+104 packets, while tt and ff at that rate held to within 1 dB of their
+1 kb/s sensitivity. One packet run by hand with the same parameters showed
+DIN matching the carrier at the middle of every chip, rising within 0.17
+chip of the carrier's start but falling 0.2 to 0.33 chip after its stop.
+VOAMP sits 0.52 V below idle at its floor, and the threshold, slewing at
+617 V/s at that corner and rate (38 mV a chip), is still near idle in the
+first chips of a packet, so VOAMP must recover almost to idle, at the pace of
+the ladders' decay, before DIN falls. The oscillator restarts on each DIN
+edge and CLK rises 0.78 chip after it, so a fall more than about 0.22 chip
+late puts the next sample in the following chip. Chips 1 and 5 of that
+packet were never sampled, and the decoder aborted within 10 bits. The
+cdr bench gives the same timing: its latest sample at ss and 8.192 kb/s is
+0.64 chip into DDIN's chip, with DDIN 0.12 chip behind DIN. The whole-receiver
+transient at ss and 8.192 kb/s woke on both of its 16-bit packets at
+-40 dBm, where one error is allowed, and its first DIN chip was up to 1.27
+chips wide. Whether the transistors lose 256-bit packets there as the model
+does is not settled, and neither is a fix: a faster threshold slew at the
+fast rate or an earlier CLK after a DIN edge would each widen the margin.
+The specification's sensitivity row is at 1 kb/s, where ss passes.

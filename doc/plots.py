@@ -102,7 +102,7 @@ def plot_sensitivity(record):
     axis.set_ylim(FLOOR / 2, 1.5)
     axis.set_xlabel("Antenna power (dBm)")
     axis.set_ylabel("Missed-detection ratio")
-    axis.set_title("Model, 256-bit codeword, THR 248, 1000 packets a point", fontsize=9)
+    axis.set_title("Model, 256-bit codeword, THR 248, up to 1000 packets a point", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()

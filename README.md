@@ -29,10 +29,9 @@ decoder and correlator logic follow.
 ## Results
 
 The table below is the `spec/table.md` that `signoff run signoff/ratwake.toml`
-wrote when `.ci/run` ran on a clean clone of revision 8a4403f, with an empty
-HOME, in 36 minutes on 8 cores, planted faults included, with a Source column
-added. The model agreement row at ff, the trim step row and the planted
-amplifier fault failed there and are now on the pending list, so the same
+wrote when `.ci/run` ran on a clean clone of revision dad8619, with an empty
+HOME, in 32 minutes on 8 cores, planted faults included, with a Source column
+added. The trim step row failed there and is on the pending list, so the same
 measurements end SIGNOFF OPEN. `signoff/ladder.toml` ended SIGNOFF PASS.
 Every bench that contains the detector simulates the ladder core from the
 netlist that Magic extracted from its drawn layout. The model's figures come
@@ -58,7 +57,7 @@ benches at the same corner, and its noise is an estimate from .noise.
 | Input power for a missed-detection ratio of 1e-3 at typical and 27 C | at most -49.5 | -55.5 | dBm | tt | -55.5 | -55.5 | met on the schematic (stretch) | model |
 | Wake-ups in 10,000 non-matching packets at -40 dBm | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) | model |
 | Wake-ups in 60 s of noise alone | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) | model |
-| Baseband amplitude of the model against the transistors | at most 1.5 | 1.5987 | dB | ff | 0.7181 | 1.5987 | missed on the schematic | model and schematic with extracted core |
+| Baseband amplitude of the model against the transistors | at most 1.5 | 0.2255 | dB | ss | 0.0721 | 0.2255 | met on the schematic | model and schematic with extracted core |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | model with the logic RTL |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | logic RTL in Icarus |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met | flow (routed logic) |
@@ -77,7 +76,7 @@ benches at the same corner, and its noise is an estimate from .noise.
 | Earliest sample over mismatch at the fast corner, 8.192 kb/s | at least 0.25 | 0.428 |  | ff rate=1 sample 4 | 0.428 | 0.4594 | met on the schematic | schematic |
 | Idle margin at -40 C with the 27 C trim code held | at least 0 | 6.2957 | mV | tt sample 10 | 6.2957 | 9.4621 | met on the schematic | schematic |
 | Idle margin at 85 C with the 27 C trim code held | at least 0 | 4.8285 | mV | tt sample 10 | 4.8285 | 7.1027 | met on the schematic | schematic |
-| Largest error of a trim step against 2 mV, over all codes at 27 C | at most 10 | 20.785 | % | tt sample 21 | 6.865 | 20.785 | missed on the schematic | schematic |
+| Largest error of a trim step against 2 mV, over all codes at 27 C | at most 10 | 20.77 | % | tt sample 21 | 6.865 | 20.77 | missed on the schematic | schematic |
 | Width of the first DIN chip of each packet, in chips | no limit | 1.128 |  | tt | 1.102 | 1.269 | measured on the schematic (stretch) | schematic with extracted core |
 | Ladder output at 500 kHz against 433 MHz for the same pin drive | no limit | 16.296 | dB | tt | 12.99 | 19.269 | measured on the schematic (stretch) | schematic with extracted core |
 | Baseband time constant of the detector ladders | no limit | 4.0033 | us | tt | 3.1419 | 4.881 | measured on the schematic (stretch) | schematic with extracted core |
