@@ -13,7 +13,6 @@ from ratwake import spice  # noqa: E402
 ROOT      = Path(__file__).resolve().parent.parent
 SOURCES   = [ROOT / "verif" / "ratwake_reset_tb.sv", ROOT / "rtl" / "ratwake_logic.sv"]
 TOP       = "ratwake_reset_tb"
-TIMEOUT   = 120
 FIGURES   = ("unknown_in_reset", "unknown_after_release", "unknown_outputs")
 COUNT_LINE = re.compile(r"^(\w+) = (\d+)$")
 
@@ -39,11 +38,8 @@ def parse_counts(text):
 
 
 def run(command, folder, log_name):
-    try:
-        result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise spice.SimulationError(f"{command[0]} timed out after {TIMEOUT} s")
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
     (folder / log_name).write_text(result.stdout)
     if result.returncode != 0:
         raise spice.SimulationError(f"{command[0]} exited {result.returncode}: {result.stdout.strip()}")

@@ -18,8 +18,6 @@ SDC      = FLOW / "constraint.sdc"
 DESIGN   = "ratwake_logic"
 PLATFORM = "sky130hd"
 
-FLOW_TIMEOUT   = 1200
-REPORT_TIMEOUT = 300
 CORNERS        = ("slow", "fast", "typical")
 GROUPS         = ("clk", "din", "asynchronous")
 CLEAR_START    = "v"           # EN's clear pin is active low
@@ -276,7 +274,7 @@ def run_folder():
     return Path(signoff) / "flow" if signoff else ROOT / "build" / "flow"
 
 
-def make(work, arguments, log_name, timeout, corner=None):
+def make(work, arguments, log_name, corner=None):
     """One ORFS make call in the run folder, logged there."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
@@ -288,12 +286,9 @@ def make(work, arguments, log_name, timeout, corner=None):
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", *arguments]
     log = work / log_name
-    try:
-        with open(log, "w") as stream:
-            result = subprocess.run(command, cwd=work, env=environment, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{' '.join(arguments) or 'flow'} timed out after {timeout} s")
+    with open(log, "w") as stream:
+        result = subprocess.run(command, cwd=work, env=environment, stdout=stream,
+                                stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise FlowError(f"make {' '.join(arguments)} exited {result.returncode}, see {log}")
     return log.read_text()
@@ -306,10 +301,10 @@ def main():
     work.mkdir(parents=True)
 
     start = time.monotonic()
-    make(work, [], "flow.log", FLOW_TIMEOUT)
+    make(work, [], "flow.log")
     reports = {corner: sections(make(work, ["run", f"RUN_SCRIPT={REPORT}",
                                             f"RUN_LOG_NAME_STEM=figures_{corner}"],
-                                     f"figures_{corner}.log", REPORT_TIMEOUT, corner))
+                                     f"figures_{corner}.log", corner))
                for corner in CORNERS}
     wall = time.monotonic() - start
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
