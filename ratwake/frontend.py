@@ -42,6 +42,24 @@ SUBSTITUTE_STEP   = 20e-9
 SUBSTITUTE_WINDOW = 10e-6
 SETTLED_CHANGE    = 0.05
 LADDER_LOAD       = "sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47"
+RELTOL            = 1e-4
+
+# Ladder level with the amplifier as the load. At ss and -40 dBm a reltol
+# of 1e-5 holds the step near 0.05 ns under the 0.1 ns ceiling, and a 0.05 ns
+# ceiling moves the pin and the ladders by under 0.04 %. A reltol of 1e-4
+# takes 40 % of the CPU but reads both 1 % low. The 433 MHz ladders still
+# rise by about 1 %/us at 16 us, which settled_mean accepts. The 500 kHz
+# ladders' tail is slower, about 30 us near 90 mV, so an 80 us run reads 5 %
+# low and is refused, while 160 us reads within 0.3 % of 240 us.
+LEVEL_STEP            = 0.1e-9
+LEVEL_STOP            = 16e-6
+LEVEL_RELTOL          = 1e-5
+LEVEL_SUBSTITUTE_STOP = 160e-6
+
+# The amplifier itself as the ladders' load, in place of a capacitor pair,
+# where a bench sets the substitute carrier by the ladder level that the
+# receiver's own amplifier sees.
+AMPLIFIER_LOAD    = "bba"
 
 
 # ---------------------------------------------------------------------------
@@ -185,13 +203,34 @@ def read_columns(path, names):
     return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
 
 
-def _macro(header_text, netlist_text, load=LADDER_LOAD):
+def ladder_load(load):
+    """The ladders' load, the amplifier or a capacitor on each output."""
+    if load == AMPLIFIER_LOAD:
+        return """* amplifier
+xbba      vdd 0 vedp vedn vcm vbn voamp bba
+"""
+    return f"""* bba input capacitors
+xload_p   vedp 0 {load}
+xload_n   vedn 0 {load}
+"""
+
+
+def reltol_text(reltol):
+    """The option's value as the decks write it, 1e-4 rather than 0.0001."""
+    if not 0 < reltol < 1:
+        raise ValueError(f"reltol {reltol!r} outside (0, 1)")
+    mantissa, exponent = f"{reltol:.6e}".split("e")
+    mantissa = mantissa.rstrip("0").rstrip(".")
+    return f"{mantissa}e{int(exponent)}"
+
+
+def _macro(header_text, netlist_text, load=LADDER_LOAD, reltol=RELTOL):
     # At the default reltol of 1e-3 the coupled gates and VG drift by 4 to
     # 40 mV/us under a 433 MHz carrier, a Newton-tolerance artefact that
     # 1e-4 removes (1e-5 and 1e-6 agree with it within 0.1 %).
     return f"""{header_text}
 {netlist_text}
-{spice.parent_includes()}.option reltol=1e-4
+{spice.parent_includes()}.option reltol={reltol_text(reltol)}
 
 * supply and bias
 vsupply   vsupply 0 dc {{vdd}}
@@ -199,10 +238,7 @@ rsupply   vsupply vdd 10
 xptat     vdd 0 vcm vbn vbp irep ptat
 xdetector pin vcm irep vbn vedp vedn 0 detector
 
-* bba input capacitors
-xload_p   vedp 0 {load}
-xload_n   vedn 0 {load}
-"""
+{ladder_load(load)}"""
 
 
 def carrier_source(power_dbm, delay=0.0):
@@ -227,10 +263,10 @@ vprobe    pad pin dc 0
 
 
 def carrier_deck(header_text, netlist_text, power_dbm, stop, save_from=0.0,
-                 step=CARRIER_STEP, load=LADDER_LOAD):
+                 step=CARRIER_STEP, load=LADDER_LOAD, reltol=RELTOL):
     """433 MHz from the antenna through the L-match and pad to the pin."""
     return f"""* 433 MHz front end at {power_dbm:g} dBm
-{_macro(header_text, netlist_text, load)}
+{_macro(header_text, netlist_text, load, reltol)}
 {match_network(carrier_source(power_dbm))}
 .control
 set wr_singlescale
@@ -244,20 +280,23 @@ wrdata carrier.txt v(pin) i(vprobe) ladder
 """
 
 
-def substitute_deck(header_text, netlist_text, source_amplitude, resistance):
+def substitute_deck(header_text, netlist_text, source_amplitude, resistance,
+                    load=LADDER_LOAD, pin=False, stop=SUBSTITUTE_STOP):
     """The 500 kHz substitute carrier through the equivalent source resistance."""
+    saved = "v(pin) v(vedp) v(vedn)" if pin else "v(vedp) v(vedn)"
+    written = "v(pin) ladder" if pin else "ladder"
     return f"""* 500 kHz substitute carrier
-{_macro(header_text, netlist_text)}
+{_macro(header_text, netlist_text, load)}
 vcarrier  carrier 0 dc 0 sin(0 {source_amplitude:.6g} {SUBSTITUTE_HZ:g})
 rcarrier  carrier pin {resistance:.6g}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vedp) v(vedn)
-tran {SUBSTITUTE_STEP:g} {SUBSTITUTE_STOP:g} 0 {SUBSTITUTE_STEP:g}
+save {saved}
+tran {SUBSTITUTE_STEP:g} {stop:g} 0 {SUBSTITUTE_STEP:g}
 let ladder = v(vedp) - v(vedn)
-wrdata substitute.txt ladder
+wrdata substitute.txt {written}
 .endc
 .end
 """
@@ -268,11 +307,12 @@ wrdata substitute.txt ladder
 # ---------------------------------------------------------------------------
 
 def measure_carrier(power_dbm, header_text, netlist_text, folder, stop, save_from=0.0,
-                    step=CARRIER_STEP, load=LADDER_LOAD):
+                    step=CARRIER_STEP, load=LADDER_LOAD, reltol=RELTOL):
     """Pin amplitude, Rin, pin capacitance and ladder output at 433 MHz."""
     folder = Path(folder)
     name = f"carrier_{abs(power_dbm):g}dbm"
-    deck = carrier_deck(header_text, netlist_text, power_dbm, stop, save_from, step, load)
+    deck = carrier_deck(header_text, netlist_text, power_dbm, stop, save_from, step, load,
+                        reltol)
     spice.run(deck, folder / name, name)
     time, columns = read_columns(folder / name / "carrier.txt", ["v(pin)", "i(vprobe)", "ladder"])
 
@@ -300,6 +340,38 @@ def measure_substitute(source_amplitude, resistance, header_text, netlist_text, 
     spice.run(deck, folder / "substitute", "substitute")
     time, columns = read_columns(folder / "substitute" / "substitute.txt", ["ladder"])
     return settled_mean(time, columns["ladder"], SUBSTITUTE_WINDOW)
+
+
+def measure_substitute_level(source_amplitude, resistance, header_text, netlist_text, folder,
+                             load=AMPLIFIER_LOAD):
+    """Settled ladder difference and pin amplitude of one 500 kHz run."""
+    folder = Path(folder)
+    deck = substitute_deck(header_text, netlist_text, source_amplitude, resistance, load,
+                           pin=True, stop=LEVEL_SUBSTITUTE_STOP)
+    spice.run(deck, folder, "substitute")
+    time, columns = read_columns(folder / "substitute.txt", ["v(pin)", "ladder"])
+    window = time >= time[-1] - SUBSTITUTE_WINDOW
+    window[window] = whole_periods(time[window], SUBSTITUTE_HZ)
+    return {
+        "source_amplitude_v": source_amplitude,
+        "pin_amplitude_v":    amplitude(time[window], columns["v(pin)"][window], SUBSTITUTE_HZ),
+        "ladder_v":           settled_mean(time, columns["ladder"], SUBSTITUTE_WINDOW),
+    }
+
+
+def ladder_level(power_dbm, header_text, netlist_text, folder, load=AMPLIFIER_LOAD):
+    """Pin amplitude and settled ladder difference at 433 MHz.
+
+    Only the last three windows are kept, which settled_mean compares.
+    """
+    save_from = LEVEL_STOP - 3 * CARRIER_WINDOW
+    measured = measure_carrier(power_dbm, header_text, netlist_text, folder, LEVEL_STOP,
+                               save_from, LEVEL_STEP, load, LEVEL_RELTOL)
+    return {
+        "power_dbm":       power_dbm,
+        "pin_amplitude_v": measured["pin_amplitude_v"],
+        "ladder_v":        settled_mean(measured["time"], measured["ladder"], CARRIER_WINDOW),
+    }
 
 
 def carrier(power_dbm, header_text, netlist_text, folder):

@@ -13,12 +13,15 @@ COSIM       = ROOT / "build" / "cosim" / "ratwake_logic.so"
 CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
     "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 BUFFER      = "sky130_fd_sc_hd__buf_2"
+CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
 
 CARRIER_HZ       = 500e3
 POINTS_PER_CYCLE = 16
 ENVELOPE_EDGE    = 1e-6
 PIN_RESISTANCE   = 1e3
 LOGIC_INPUT_LOAD = "5f"
+LOGIC_WIRE_LOAD  = "20f"
+LOGIC_INPUTS     = {"din": BUFFER, "clk": CLOCK_BUFFER, "ddin": BUFFER}
 INPUT_BITS       = 30
 WAVEFORMS        = ["din", "en", "wu", "clk", "ddin", "xdut.voamp", "xdut.xcomparator.vthr"]
 
@@ -37,19 +40,42 @@ class Setting:
     codewords: list = field(default_factory=list)
     stop: float = 1e-3
     cosim: Path = COSIM
+    logic_loads: bool = False
 
 
 # ---------------------------------------------------------------------------
 # Macro and its pins
 # ---------------------------------------------------------------------------
 
-def dut():
+def dut(logic_loads=False):
     """The macro, its outputs loaded as the logic's inputs load them."""
     return f"""xdut vdd 0 rf rate en trim5 trim4 trim3 trim2 trim1 trim0
 + ctrim3 ctrim2 ctrim1 ctrim0 din clk ddin ratwake
-Cdin  din  0 {LOGIC_INPUT_LOAD}
+{output_loads() if logic_loads else output_capacitors()}"""
+
+
+def output_capacitors():
+    """A lumped capacitor on each output."""
+    return f"""Cdin  din  0 {LOGIC_INPUT_LOAD}
 Cclk  clk  0 {LOGIC_INPUT_LOAD}
 Cddin ddin 0 {LOGIC_INPUT_LOAD}"""
+
+
+def output_loads():
+    """The kit input and routed wire that the logic puts on each output."""
+    lines = []
+    for pin, cell in LOGIC_INPUTS.items():
+        lines.append(f"xinput_{pin:<4} {pin:<4} 0 0 vdd vdd {pin}_input {cell}")
+        lines.append(f"Cwire_{pin:<4}  {pin:<4} 0 {LOGIC_WIRE_LOAD}")
+    return "\n".join(lines)
+
+
+def kit_cells(logic_loads=False):
+    """The kit cells that a receiver deck instantiates."""
+    names = [BUFFER]
+    if logic_loads:
+        names += [cell for cell in dict.fromkeys(LOGIC_INPUTS.values()) if cell not in names]
+    return "".join(kit_cell(name) for name in names)
 
 
 def held_pins(pins, vdd):
@@ -138,7 +164,7 @@ def deck(header, netlist, setting, waveform="receiver.txt"):
 * The default reltol lets the coupled ladder gates drift under a carrier.
 .option reltol=1e-4
 {netlist}
-{spice.parent_includes()}{kit_cell(BUFFER)}
+{spice.parent_includes()}{kit_cells(setting.logic_loads)}
 
 * ---------------------------------------------------------------------------
 * Supply and pins
@@ -160,7 +186,7 @@ Rsource   carrier rf {setting.source_resistance:.6g}
 * DUT
 * ---------------------------------------------------------------------------
 
-{dut()}
+{dut(setting.logic_loads)}
 
 * ---------------------------------------------------------------------------
 * Logic

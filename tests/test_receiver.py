@@ -46,3 +46,19 @@ def test_kit_cell_found_and_missing(tmp_path):
     assert receiver.kit_cell("buf", library).startswith(".subckt buf A X")
     with pytest.raises(ValueError):
         receiver.kit_cell("nokit_buf", library)
+
+
+def test_default_outputs_keep_lumped_capacitors():
+    text = receiver.dut()
+    assert "Cdin  din  0 5f" in text and "xinput" not in text
+    assert receiver.kit_cells().count(".subckt") == 1
+
+
+def test_logic_loads_put_kit_inputs_and_wire_on_each_output():
+    lines = receiver.dut(logic_loads=True).splitlines()
+    inputs = {line.split()[1]: line.split()[-1] for line in lines if line.startswith("xinput")}
+    assert inputs == {"din": "sky130_fd_sc_hd__buf_2", "clk": "sky130_fd_sc_hd__clkbuf_4",
+                      "ddin": "sky130_fd_sc_hd__buf_2"}
+    wires = {line.split()[1]: line.split()[-1] for line in lines if line.startswith("Cwire")}
+    assert wires == {"din": "20f", "clk": "20f", "ddin": "20f"}
+    assert not any(line.startswith("Cdin") for line in lines)
