@@ -509,6 +509,54 @@ two-error packet.
 With the booster pairs the receiver wakes once on each matching packet at
 tt, ss and ff and stays silent on the two-error packet at every corner.
 
+7.2 No wake at ss at the 433 MHz ladder level
+---------------------------------------------
+
+The other whole-receiver benches drive the 500 kHz carrier at the 433 MHz
+pin amplitude, which gives the ladders 11.3 dB (ss) to 19.3 dB (ff) less
+than 433 MHz does at -40 dBm with the amplifier as their load. The rx_level
+bench instead sets the source amplitude so that the settled 500 kHz ladder
+difference matches the 433 MHz one, and sends a packet with two codeword
+errors at THR 14, which must wake, then one with three errors 2 bits after
+its last chip. The table below gives its runs on the schematic with the
+extracted ladder core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss
+     - tt
+     - ff
+   * - Ladder difference at 433 MHz after 16 us, mV
+     - 80.8
+     - 65.4
+     - 49.8
+   * - 500 kHz source amplitude, mV
+     - 70.0
+     - 81.2
+     - 93.5
+   * - Wakes on the two-error packet
+     - 0
+     - 1
+     - 1
+   * - DIN fall after the carrier stops, chips
+     - 0.32 to 0.51
+     - 0.20 to 0.34
+     - 0.13 to 0.22
+
+At ss DIN rises 0.04 to 0.10 chip after the carrier starts but falls late.
+The clock recovery samples 0.73 chip after each DIN edge and 0.99 chip
+after that, so a low chip after a high one is sampled 0.04 to 0.24 chip into
+the next chip. Where two low chips follow a high one, DIN rises again before
+the second sample, and that chip is lost. The chips after it pair across bit
+boundaries and the correlator ends the reception on too many errors. Driven
+at the 433 MHz pin amplitude of 44.6 mV instead, the same deck at ss woke
+once, with DIN falling 0.14 to 0.30 chip after the carrier stopped.
+
+The fix is open, and the wake row of this bench is on the pending list.
+
 8. Corner crossings
 ===================
 

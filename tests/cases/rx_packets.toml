@@ -22,3 +22,16 @@ packets = [
     { name = "first_bit_zero", codeword = 0x4C71 },
     { name = "two_errors",     codeword = 0x4C71, errors = [5, 11] },
 ]
+
+# At the 433 MHz ladder level and a threshold of 14 matches, two errors are
+# at the threshold and must wake, and three are one beyond and must not. The
+# second packet starts 2 bits after the first one's last chip, with no
+# further gap, against the same programmed codeword.
+[level]
+power_dbm = -40
+threshold = 14
+gap_ms    = 0
+packets = [
+    { name = "two_errors",   codeword = 0x4C71, errors = [5, 11] },
+    { name = "three_errors", codeword = 0x4C71, errors = [5, 11, 13] },
+]
