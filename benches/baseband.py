@@ -44,7 +44,8 @@ def child_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description="front-end and BBA parameters at one corner")
-    parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--workers", type=int, default=None,
+                        help="at most this many runs at once; the cores given by default")
     parser.add_argument("--step", type=float, action="append", default=[],
                         help="antenna power in dBm of a 433 MHz VOAMP step run")
     parser.add_argument("--no-parameters", action="store_true",

@@ -4,12 +4,11 @@
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ratwake import baseband, model, packets, spice  # noqa: E402
+from ratwake import baseband, cores, model, packets, spice  # noqa: E402
 
 
 def bench_cpu():
@@ -44,8 +43,9 @@ def main():
     folder = spice.run_folder("model")
     started = time.monotonic()
     cpu = 0.0
+    print(f"bench_cores = {cores.given()}")
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with cores.pool() as pool:
         # block benches
         parameters = model.block_parameters(header, netlist, folder, pool)
         parameter_file = folder / "parameters.txt"
@@ -84,10 +84,10 @@ def main():
                             false_points, kind="mixed")
         quiet = pool.submit(model.noise_run, parameter_file, folder, model.NOISE_SECONDS,
                             model.RATE, points)
-        strong = pool.submit(baseband.voamp_step, header, netlist, folder / "step_transistor_40dbm",
-                             model.FALSE_POWER_DBM)
-        weak = pool.submit(baseband.voamp_step, header, netlist, folder / "step_transistor_found",
-                           found)
+        strong = pool.submit(cores.limited, baseband.voamp_step, header, netlist,
+                             folder / "step_transistor_40dbm", model.FALSE_POWER_DBM)
+        weak = pool.submit(cores.limited, baseband.voamp_step, header, netlist,
+                           folder / "step_transistor_found", found)
         counts = {}
 
         def misses_at(power):
@@ -114,7 +114,7 @@ def main():
 
         # agreement at the confirmed power and at -40 dBm
         if power != found:
-            weak = pool.submit(baseband.voamp_step, header, netlist,
+            weak = pool.submit(cores.limited, baseband.voamp_step, header, netlist,
                                folder / "step_transistor_confirmed", power)
         errors = []
         for transistor, level in ((strong, model.FALSE_POWER_DBM), (weak, power)):

@@ -2,12 +2,11 @@
 # records.py  Sensitivity curve and false-wake record on the model
 # ---------------------------------------------------------------------------
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ratwake import model, spice  # noqa: E402
+from ratwake import cores, model, spice  # noqa: E402
 
 # At least 9 dB above the sensitivity that the sign-off run found at every
 # corner, so the curve opens with a ratio of zero.
@@ -30,10 +29,10 @@ def curve(parameter_file, folder, parameters, table):
         points = setting(parameters, rate)
         power = CURVE_TOP_DBM
         while power >= CURVE_LOW_DBM - 1e-9:
-            # each worker stops once it has a tenth of the packets missed
+            # each part stops once it has a tenth of the packets missed
             result = model.packets_run(parameter_file, folder, f"curve_rate{rate}_{abs(power):g}",
                                        power, CURVE_PACKETS, rate, points,
-                                       stop_misses=CURVE_STOP // model.WORKERS)
+                                       stop_misses=CURVE_STOP // model.PARTS)
             ratio = result["misses"] / result["packets"]
             table.append((rate, power, int(result["packets"]), int(result["misses"]), ratio))
             print(f"missed_ratio_rate{rate}_{abs(power):g}dbm = {ratio:.6g}")
@@ -62,7 +61,7 @@ def main(kind):
     header = spice.corner_header()
     netlist = spice.corner_netlist()
     folder = spice.run_folder(f"records_{kind}")
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with cores.pool(2) as pool:
         parameters = model.block_parameters(header, netlist, folder, pool)
     parameter_file = folder / "parameters.txt"
     model.write_parameters(model.model_parameters(parameters), parameter_file)

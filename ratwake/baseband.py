@@ -4,12 +4,11 @@
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from ratwake import frontend, spice
+from ratwake import cores, frontend, spice
 
 # ---------------------------------------------------------------------------
 # Front-end sweep
@@ -540,9 +539,12 @@ def frontend_point(header, netlist, folder, power_dbm):
 
 
 def _pool(workers):
+    """Pool as wide as the cores given, or narrower where a width is given."""
+    if workers is None:
+        return cores.pool()
     if workers < 1:
         raise ValueError("at least one worker is needed")
-    return ThreadPoolExecutor(max_workers=workers)
+    return cores.pool(workers)
 
 
 def _sweep_jobs(pool, header, netlist, folder, powers_dbm):
@@ -552,7 +554,8 @@ def _sweep_jobs(pool, header, netlist, folder, powers_dbm):
     if TAU_POWER_DBM not in powers:
         raise ValueError(f"the sweep must hold {TAU_POWER_DBM} dBm for the ladder time constant")
     folder = Path(folder) / "sweep"
-    return [pool.submit(frontend_point, header, netlist, folder, power) for power in powers]
+    return [pool.submit(cores.limited, frontend_point, header, netlist, folder, power)
+            for power in powers]
 
 
 def _sweep_result(points):
@@ -569,7 +572,7 @@ def _sweep_result(points):
     }
 
 
-def frontend_sweep(header, netlist, folder, powers_dbm=SWEEP_POWERS_DBM, workers=3):
+def frontend_sweep(header, netlist, folder, powers_dbm=SWEEP_POWERS_DBM, workers=None):
     """Settled ladder difference and Rin at 433 MHz over antenna power."""
     with _pool(workers) as pool:
         jobs = _sweep_jobs(pool, header, netlist, folder, powers_dbm)
@@ -629,8 +632,10 @@ def _bba_jobs(pool, header, netlist, folder):
     for amplitude in sorted(STEP_INPUTS_V, reverse=True):
         for direction in (-1, 1):
             ac = direction < 0 and amplitude == max(STEP_INPUTS_V)
-            jobs.append(pool.submit(bba_step, header, netlist, folder, direction, amplitude, ac))
-    tones = [pool.submit(bba_tones, header, netlist, folder, decade) for decade in TONE_DECADES]
+            jobs.append(pool.submit(cores.limited, bba_step, header, netlist, folder,
+                                    direction, amplitude, ac))
+    tones = [pool.submit(cores.limited, bba_tones, header, netlist, folder, decade)
+             for decade in TONE_DECADES]
     return jobs, tones
 
 
@@ -693,7 +698,7 @@ def _bba_result(steps, tones):
     return result
 
 
-def bba_parameters(header, netlist, folder, workers=3):
+def bba_parameters(header, netlist, folder, workers=None):
     """Gain, band edges, idle level, swing, slew and recovery of the BBA."""
     with _pool(workers) as pool:
         steps, tones = _bba_jobs(pool, header, netlist, folder)
@@ -790,12 +795,12 @@ def voamp_step(header, netlist, folder, power_dbm):
 # All parameters
 # ---------------------------------------------------------------------------
 
-def parameters(header, netlist, folder, workers=4):
+def parameters(header, netlist, folder, workers=None):
     """Front-end sweep, BBA and noise at one corner, run side by side."""
     with _pool(workers) as pool:
         sweep = _sweep_jobs(pool, header, netlist, folder, SWEEP_POWERS_DBM)
         steps, tones = _bba_jobs(pool, header, netlist, folder)
-        noise = pool.submit(noise_density, header, netlist, folder)
+        noise = pool.submit(cores.limited, noise_density, header, netlist, folder)
         result = _sweep_result([job.result() for job in sweep])
         result.update(_bba_result([job.result() for job in steps],
                                   [job.result() for job in tones]))

@@ -5,12 +5,11 @@ import math
 import random
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from ratwake import packets, spice
+from ratwake import cores, packets, spice
 
 ROOT   = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "model_bench"
@@ -40,7 +39,9 @@ NOISE_SECONDS   = 60.0
 # its 5 ms time constants, and the threshold trails it, so packets are sent
 # 50 ms apart at either rate.
 GAP_SECONDS     = 50e-3
-WORKERS         = 4
+# Each run is cut into parts with seeds of their own, and the cores given
+# decide only how many parts run at once, so the counts never depend on them.
+PARTS           = 4
 BASE_SEED       = 1000
 
 # The codeword is one fixed 256-bit word drawn from a fixed seed, with as
@@ -225,8 +226,9 @@ def run(parameter_file, folder, name, required, **settings):
     arguments = [str(BINARY), f"+params={Path(parameter_file).resolve()}"]
     for key, value in settings.items():
         arguments.append(f"+{key}={value}")
-    result = subprocess.run(arguments, cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
+    with cores.slots():
+        result = subprocess.run(arguments, cwd=folder, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
     (folder / f"{name}.log").write_text(" ".join(arguments) + "\n" + result.stdout)
     if result.returncode != 0:
         raise ModelError(f"model run {name} exited {result.returncode}: {result.stdout[-400:]}")
@@ -245,18 +247,20 @@ def common_settings(rate, points, seed):
     }
 
 
-def split(total, workers):
-    """Packet counts for each worker, as even as whole packets allow."""
-    if total < 0 or workers < 1:
-        raise ValueError("packet count and workers must be positive")
-    share, extra = divmod(total, workers)
-    return [share + (1 if k < extra else 0) for k in range(workers) if share or k < extra]
+def split(total, parts):
+    """Packet counts for each part, as even as whole packets allow."""
+    if total < 0 or parts < 1:
+        raise ValueError("packet count and parts must be positive")
+    share, extra = divmod(total, parts)
+    return [share + (1 if k < extra else 0) for k in range(parts) if share or k < extra]
 
 
 def packets_run(parameter_file, folder, name, power_dbm, count, rate, points,
-                kind="match", stop_misses=None, workers=WORKERS, seed=BASE_SEED):
-    """Packets split over workers with fixed seeds; counts are summed."""
-    counts = split(count, workers)
+                kind="match", stop_misses=None, parts=PARTS, seed=BASE_SEED):
+    """Packets split into parts with fixed seeds; counts are summed.
+
+    stop_misses holds for each part alone."""
+    counts = split(count, parts)
     required = ["packets", "misses", "wakes", "false_wakes", "starts", "step_s"]
 
     def one(index):
@@ -266,7 +270,7 @@ def packets_run(parameter_file, folder, name, power_dbm, count, rate, points,
             settings["stop_misses"] = stop_misses
         return run(parameter_file, Path(folder) / f"{name}_{index}", name, required, **settings)
 
-    with ThreadPoolExecutor(max_workers=len(counts)) as pool:
+    with cores.pool(len(counts)) as pool:
         results = list(pool.map(one, range(len(counts))))
     total = {key: sum(result[key] for result in results)
              for key in ("packets", "misses", "wakes", "false_wakes", "starts", "cpu_s")}
@@ -274,9 +278,11 @@ def packets_run(parameter_file, folder, name, power_dbm, count, rate, points,
     return total
 
 
-def noise_run(parameter_file, folder, seconds, rate, points, workers=WORKERS, seed=BASE_SEED):
+def noise_run(parameter_file, folder, seconds, rate, points, parts=PARTS, seed=BASE_SEED):
     """Noise alone, cut into equal stretches that start from idle."""
-    stretch = seconds / workers
+    if parts < 1:
+        raise ValueError("noise needs at least one part")
+    stretch = seconds / parts
     required = ["false_wakes", "starts", "simulated_s"]
 
     def one(index):
@@ -284,8 +290,8 @@ def noise_run(parameter_file, folder, seconds, rate, points, workers=WORKERS, se
         settings.update(mode="noise", duration=f"{stretch:.6e}", power=f"{SEARCH_LOW_DBM:.1f}")
         return run(parameter_file, Path(folder) / f"noise_{index}", "noise", required, **settings)
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(one, range(workers)))
+    with cores.pool(parts) as pool:
+        results = list(pool.map(one, range(parts)))
     return {key: sum(result[key] for result in results)
             for key in ("false_wakes", "starts", "simulated_s", "cpu_s")}
 
@@ -358,16 +364,12 @@ def agreement_db(model_step_v, transistor_step_v):
 # Block benches
 # ---------------------------------------------------------------------------
 
-BLOCK_WORKERS = 6
-
-
 def block_parameters(header, netlist, folder, pool):
     """Parameters of the model from the corner's own block benches."""
     from ratwake import baseband, slicing
 
     folder = Path(folder)
-    analog = pool.submit(baseband.parameters, header, netlist, folder / "baseband",
-                         workers=BLOCK_WORKERS)
+    analog = pool.submit(baseband.parameters, header, netlist, folder / "baseband")
     slicer = pool.submit(slicing.parameters, header, netlist, folder / "slicing")
     parameters = {**analog.result(), **slicer.result()}
     parameters.update(fit_noise(parameters["noise_freq_hz"], parameters["noise_voamp_v2_per_hz"],

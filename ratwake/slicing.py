@@ -2,20 +2,17 @@
 # slicing.py  Comparator and oscillator parameters for the model
 # ---------------------------------------------------------------------------
 import re
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from ratwake import cdr, spice, trim
+from ratwake import cdr, cores, spice, trim
 from ratwake.cdr import MeasurementError
 from ratwake.packets import CHIP_PERIOD
 
 TRIM_TEMP  = 27
 TRIM_VDD   = 1.8
 RATES      = (0, 1)
-SIMULATORS = threading.BoundedSemaphore(3)   # ngspice runs at once, over all threads
 
 # response against overdrive
 OVERDRIVES        = (1e-3, 2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3, 300e-3)
@@ -82,12 +79,6 @@ def moved_header(header_text, temp, vdd):
             line = f".param vdd={vdd:g}"
         lines.append(line)
     return "\n".join(lines) + "\n"
-
-
-def limited(function, *arguments):
-    """Run a function that starts one ngspice at a time, within the shared limit."""
-    with SIMULATORS:
-        return function(*arguments)
 
 
 def held_pins(code, vdd):
@@ -413,19 +404,19 @@ def comparator_parameters(header, netlist, folder):
     trim_text = moved_header(header, TRIM_TEMP, TRIM_VDD)
 
     # trim procedure at 27 C and 1.8 V
-    zero = limited(trim.search, trim_text, netlist, folder / "trim")
+    zero = cores.limited(trim.search, trim_text, netlist, folder / "trim")
     idle = trim.idle_code(zero)
 
     # held code at the corner, the longest runs first
-    with ThreadPoolExecutor(max_workers=6) as pool:
-        stiff = pool.submit(limited, response, header, netlist, folder / "response", idle, vdd)
-        filters = {rate: pool.submit(limited, threshold_filter, header, netlist,
+    with cores.pool(5) as pool:
+        stiff = pool.submit(cores.limited, response, header, netlist, folder / "response", idle, vdd)
+        filters = {rate: pool.submit(cores.limited, threshold_filter, header, netlist,
                                      folder / f"threshold_rate{rate}", idle, vdd, rate)
                    for rate in RATES}
-        offset = pool.submit(limited, driven_trips, trim_text, netlist, folder / "offset",
+        offset = pool.submit(cores.limited, driven_trips, trim_text, netlist, folder / "offset",
                              {code: trim.expected_trip_mv(code, zero) for code in (zero - 1, zero)},
                              "absolute")
-        held = pool.submit(limited, driven_trips, header, netlist, folder / "held",
+        held = pool.submit(cores.limited, driven_trips, header, netlist, folder / "held",
                            {idle: trim.expected_trip_mv(idle, zero)}, "held")
         absolute = offset.result()
         trim.check_zero(zero, absolute)
@@ -725,9 +716,9 @@ def clock(header_text, netlist_text, folder, code, rate, vdd, period):
 def oscillator_rate(header, trim_text, netlist, folder, rate):
     """CTRIM searched at 27 C and 1.8 V, then the timing at the corner."""
     search_folder = folder / f"ctrim_rate{rate}"
-    code = limited(cdr.search, trim_text, netlist, search_folder, rate)
+    code = cores.limited(cdr.search, trim_text, netlist, search_folder, rate)
     period = search_period(search_folder, code)
-    timing = limited(clock, header, netlist, folder / f"clock_rate{rate}",
+    timing = cores.limited(clock, header, netlist, folder / f"clock_rate{rate}",
                      code, rate, cdr.header_vdd(header), period)
     return dict(ctrim_code=code, **timing)
 
@@ -738,7 +729,7 @@ def oscillator_parameters(header, netlist, folder):
     Times are in seconds; rate-dependent names end in _rate0 or _rate1."""
     folder = Path(folder)
     trim_text = moved_header(header, TRIM_TEMP, TRIM_VDD)
-    with ThreadPoolExecutor(max_workers=len(RATES)) as pool:
+    with cores.pool(len(RATES)) as pool:
         results = {rate: pool.submit(oscillator_rate, header, trim_text, netlist, folder, rate)
                    for rate in RATES}
         return {f"{name}_rate{rate}": value
@@ -751,7 +742,7 @@ def oscillator_parameters(header, netlist, folder):
 
 def parameters(header, netlist, folder):
     """Comparator and oscillator parameters at one corner, in one dict."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with cores.pool(2) as pool:
         comparator = pool.submit(comparator_parameters, header, netlist, folder)
         oscillator = pool.submit(oscillator_parameters, header, netlist, folder)
         return dict(comparator.result(), **oscillator.result())

@@ -209,9 +209,9 @@ def test_model_noise_keeps_its_variance_at_any_step(tmp_path):
 
 
 def test_model_wakes_on_strong_packets_only_when_matching(tmp_path):
-    matching = model.packets_run(PARAMETERS, tmp_path, "match", -40.0, 3, 1, 64, workers=1)
+    matching = model.packets_run(PARAMETERS, tmp_path, "match", -40.0, 3, 1, 64, parts=1)
     assert (matching["packets"], matching["wakes"], matching["misses"]) == (3, 3, 0)
-    near = model.packets_run(PARAMETERS, tmp_path, "near", -40.0, 3, 1, 64, kind="near", workers=1)
+    near = model.packets_run(PARAMETERS, tmp_path, "near", -40.0, 3, 1, 64, kind="near", parts=1)
     assert (near["packets"], near["wakes"], near["false_wakes"]) == (3, 0, 0)
 
 
