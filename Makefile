@@ -16,8 +16,9 @@ RECEIVER_SV := model/model_pkg.sv model/frontend_model.sv model/bba_model.sv \
 MODEL   := $(BUILD)/model/model_bench
 LOGIC   := $(BUILD)/logic/logic_bench
 # The model never reads errno, and without it sqrt and log compile inline,
-# which takes a fifth off the model's time with the same results.
-VERILATE := verilator --cc --exe --build -O3 -CFLAGS "-O2 -fno-math-errno" \
+# which takes a fifth off the model's time with the same results. The
+# compiler's -O3 changes no floating-point result, as -ffast-math would.
+VERILATE := verilator --cc --exe --build -O3 -CFLAGS "-O3 -fno-math-errno" \
             -Wno-fatal -Wno-lint -Wno-style --prefix Vbench
 
 .PHONY: all tables cosim model logic layout extracted test rx_typical signoff flow logic_reset sensitivity false_wakes crossings plots layout_plot pending clean typical_parameters

@@ -30,6 +30,28 @@ module cdr_model (
     bit   ready = 1'b0;
 
     // -----------------------------------------------------------------------
+    // Setup
+    // -----------------------------------------------------------------------
+
+    function automatic void setup();
+        for (int r = 0; r < 2; r++) begin
+            period[r]       = value($sformatf("oscillator_period_s_rate%0d", r));
+            high_time[r]    = value($sformatf("clock_high_s_rate%0d", r));
+            delay[r]        = value($sformatf("delay_element_s_rate%0d", r));
+            restart[r]      = value($sformatf("restart_s_rate%0d", r));
+            enable_start[r] = value($sformatf("first_edge_enable_s_rate%0d", r));
+            stop[r]         = value($sformatf("clock_stop_s_rate%0d", r));
+        end
+        now        = 0.0;
+        edge_time  = -1.0;
+        last_din   = 1'b0;
+        last_gate  = 1'b0;
+        last_en    = 1'b0;
+        next_rise  = -1.0;
+        next_fall  = -1.0;
+    endfunction
+
+    // -----------------------------------------------------------------------
     // Delay element, gate and ring
     // -----------------------------------------------------------------------
 
@@ -40,24 +62,10 @@ module cdr_model (
     // when EN releases it), then every period.
     always_ff @(posedge tick or negedge tick) begin
         if (!ready) begin
-            for (int r = 0; r < 2; r++) begin
-                period[r]       = value($sformatf("oscillator_period_s_rate%0d", r));
-                high_time[r]    = value($sformatf("clock_high_s_rate%0d", r));
-                delay[r]        = value($sformatf("delay_element_s_rate%0d", r));
-                restart[r]      = value($sformatf("restart_s_rate%0d", r));
-                enable_start[r] = value($sformatf("first_edge_enable_s_rate%0d", r));
-                stop[r]         = value($sformatf("clock_stop_s_rate%0d", r));
-            end
-            now        = 0.0;
-            edge_time  = -1.0;
-            last_din   = 1'b0;
-            last_gate  = 1'b0;
-            last_en    = 1'b0;
-            next_rise  = -1.0;
-            next_fall  = -1.0;
-            clk       <= 1'b0;
-            ddin      <= 1'b0;
-            ready      = 1'b1;
+            setup();
+            clk   <= 1'b0;
+            ddin  <= 1'b0;
+            ready  = 1'b1;
         end else begin
             now += step_s;
 

@@ -16,8 +16,11 @@ module comparator_model (
     localparam real RESOLUTION = 1e-4;
 
     real trip;
-    real tau  [2];
-    real slew [2];
+    real rest;
+    real tau       [2];
+    real slew      [2];
+    real slew_step [2];
+    real slew_tau  [2];
     real overdrive_points [$];
     real rise_points      [$];
     real fall_points      [$];
@@ -49,9 +52,43 @@ module comparator_model (
     function automatic real speed(real overdrive, ref real speeds[GRID]);
         int index;
         if (overdrive >= (GRID - 1) * RESOLUTION) return speeds[GRID - 1];
-        index = int'($floor(overdrive / RESOLUTION));
+        // whole and at least zero here, so truncation is the floor
+        index = $rtoi(overdrive / RESOLUTION);
         return speeds[index] + (speeds[index + 1] - speeds[index]) *
                (overdrive / RESOLUTION - index);
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Setup
+    // -----------------------------------------------------------------------
+
+    function automatic void setup();
+        check_table("comparator_overdrive_v", "comparator_delay_rise_s");
+        check_table("comparator_overdrive_v", "comparator_delay_fall_s");
+        trip    = value("comparator_trip_v");
+        tau[0]  = value("threshold_tau_s_rate0");
+        tau[1]  = value("threshold_tau_s_rate1");
+        slew[0] = value("threshold_slew_v_per_s_rate0");
+        slew[1] = value("threshold_slew_v_per_s_rate1");
+        rest    = value("voamp_idle_v");
+        for (int r = 0; r < 2; r++) begin
+            slew_step[r] = step_s * slew[r];
+            slew_tau[r]  = slew[r] * tau[r];
+        end
+        read_table("comparator_overdrive_v", overdrive_points);
+        read_table("comparator_delay_rise_s", rise_points);
+        read_table("comparator_delay_fall_s", fall_points);
+        foreach (overdrive_points[k]) begin
+            rise_points[k] = $ln(rise_points[k]);
+            fall_points[k] = $ln(fall_points[k]);
+        end
+        rise_speed[0] = 0.0;
+        fall_speed[0] = 0.0;
+        for (int k = 1; k < GRID; k++) begin
+            rise_speed[k] = step_s / response_time(k * RESOLUTION, rise_points);
+            fall_speed[k] = step_s / response_time(k * RESOLUTION, fall_points);
+        end
+        progress = -1.0;
     endfunction
 
     // -----------------------------------------------------------------------
@@ -64,32 +101,14 @@ module comparator_model (
         real next_threshold;
 
         if (!ready) begin
-            check_table("comparator_overdrive_v", "comparator_delay_rise_s");
-            check_table("comparator_overdrive_v", "comparator_delay_fall_s");
-            trip    = value("comparator_trip_v");
-            tau[0]  = value("threshold_tau_s_rate0");
-            tau[1]  = value("threshold_tau_s_rate1");
-            slew[0] = value("threshold_slew_v_per_s_rate0");
-            slew[1] = value("threshold_slew_v_per_s_rate1");
-            read_table("comparator_overdrive_v", overdrive_points);
-            read_table("comparator_delay_rise_s", rise_points);
-            read_table("comparator_delay_fall_s", fall_points);
-            foreach (overdrive_points[k]) begin
-                rise_points[k] = $ln(rise_points[k]);
-                fall_points[k] = $ln(fall_points[k]);
-            end
-            for (int k = 0; k < GRID; k++) begin
-                rise_speed[k] = k == 0 ? 0.0 : step_s / response_time(k * RESOLUTION, rise_points);
-                fall_speed[k] = k == 0 ? 0.0 : step_s / response_time(k * RESOLUTION, fall_points);
-            end
-            progress = -1.0;
-            vthr    <= value("voamp_idle_v");
-            din     <= 1'b0;
-            ready    = 1'b1;
+            setup();
+            vthr  <= rest;
+            din   <= 1'b0;
+            ready  = 1'b1;
         end else begin
             // rate-switched threshold transconductor
             difference     = voamp - vthr;
-            next_threshold = vthr + step_s * slew[rate] * soft_limit(difference / (slew[rate] * tau[rate]));
+            next_threshold = vthr + slew_step[rate] * soft_limit(difference / slew_tau[rate]);
 
             // DIN is high while VOAMP sits below VTHR by more than the trip
             overdrive = trip - difference;

@@ -35,25 +35,33 @@ module frontend_model (
     endfunction
 
     // -----------------------------------------------------------------------
+    // Setup
+    // -----------------------------------------------------------------------
+
+    function automatic void setup();
+        check_table("frontend_power_dbm", "frontend_ladder_v");
+        read_table("frontend_power_dbm", power_points);
+        read_table("frontend_ladder_v", level_points);
+        polarity = level_points[0] < 0.0 ? -1.0 : 1.0;
+        foreach (level_points[k]) begin
+            if (level_points[k] * polarity <= 0.0)
+                $fatal(1, "model: ladder difference changes sign over power");
+            level_points[k] = $ln(polarity * level_points[k]);
+        end
+        decay      = $exp(-step_s / value("ladder_tau_s"));
+        last_power = power_dbm;
+        settled    = conversion(power_dbm);
+    endfunction
+
+    // -----------------------------------------------------------------------
     // Ladder pole
     // -----------------------------------------------------------------------
 
     always_ff @(posedge tick or negedge tick) begin
         if (!ready) begin
-            check_table("frontend_power_dbm", "frontend_ladder_v");
-            read_table("frontend_power_dbm", power_points);
-            read_table("frontend_ladder_v", level_points);
-            polarity = level_points[0] < 0.0 ? -1.0 : 1.0;
-            foreach (level_points[k]) begin
-                if (level_points[k] * polarity <= 0.0)
-                    $fatal(1, "model: ladder difference changes sign over power");
-                level_points[k] = $ln(polarity * level_points[k]);
-            end
-            decay      = $exp(-step_s / value("ladder_tau_s"));
-            last_power = power_dbm;
-            settled    = conversion(power_dbm);
-            ladder    <= 0.0;
-            ready      = 1'b1;
+            setup();
+            ladder <= 0.0;
+            ready   = 1'b1;
         end else begin
             if (power_dbm != last_power) begin
                 settled    = conversion(power_dbm);

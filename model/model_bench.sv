@@ -37,6 +37,7 @@ module model_bench (
     logic [255:0] codeword;
     int           length;
     real          chip;
+    real          reset_end;
 
     // -----------------------------------------------------------------------
     // Receiver
@@ -111,9 +112,10 @@ module model_bench (
         if (points < 8) $fatal(1, "model bench: %0d points a chip is too few", points);
 
         load(parameter_file);
-        length = len_bit ? 16 : 256;
-        chip   = rate_bit ? 1.0 / 16384.0 : 1.0 / 2000.0;
-        step_s = chip / points;
+        length    = len_bit ? 16 : 256;
+        chip      = rate_bit ? 1.0 / 16384.0 : 1.0 / 2000.0;
+        step_s    = chip / points;
+        reset_end = 4.0 * chip;
         $display("step_s = %e", step_s);
         $display("points_per_chip = %0d", points);
     end
@@ -138,21 +140,23 @@ module model_bench (
     int           wakes;
     int           false_wakes;
     int           starts;
-    int           flipped;
     logic         last_wu;
     logic         last_en;
     bit           started = 1'b0;
     bit           finished = 1'b0;
 
+    // The packet's words and chips are module variables, so that no wide
+    // local is cleared at each step of the block that calls next_packet.
+    logic [255:0] word;
+
     // A near miss has one error more than the threshold allows.
-    function automatic logic [255:0] packet_codeword(bit near);
-        logic [255:0] word;
-        int           position;
-        int           errors;
+    function automatic void choose_word(bit near);
+        int position;
+        int errors;
         if (!near) begin
             for (int k = 0; k < 256; k += 32)
                 word[k +: 32] = 32'(uniform(chooser) * 4294967296.0);
-            return word;
+            return;
         end
         word   = codeword;
         errors = length - threshold + 1;
@@ -164,11 +168,10 @@ module model_bench (
                 flips++;
             end
         end
-        return word;
     endfunction
 
     // Start bit, then CW[L-1] down to CW[0], a 1 as high then low chips.
-    function automatic void build_packet(logic [255:0] word);
+    function automatic void build_packet();
         chips      = '0;
         chips[0]   = 1'b1;
         chips[1]   = 1'b0;
@@ -180,17 +183,13 @@ module model_bench (
     endfunction
 
     function automatic void next_packet();
-        bit near;
         case (kind)
-            MATCH:   begin build_packet(codeword); expect_wake = 1'b1; end
-            NEAR:    begin build_packet(packet_codeword(1'b1)); expect_wake = 1'b0; end
-            RANDOM:  begin build_packet(packet_codeword(1'b0)); expect_wake = 1'b0; end
-            default: begin
-                near = sent % 2 == 0;
-                build_packet(packet_codeword(near));
-                expect_wake = 1'b0;
-            end
+            MATCH:   begin word = codeword; expect_wake = 1'b1; end
+            NEAR:    begin choose_word(1'b1); expect_wake = 1'b0; end
+            RANDOM:  begin choose_word(1'b0); expect_wake = 1'b0; end
+            default: begin choose_word(sent % 2 == 0); expect_wake = 1'b0; end
         endcase
+        build_packet();
         // the start moves by a random part of a chip against the step grid
         gap_steps  = gap_chips * points + int'(uniform(chooser) * points);
         chip_index = 0;
@@ -208,39 +207,68 @@ module model_bench (
     int  after_count;
     int  wave;
     bit  writing;
-    int  wave_every;
+
+    // -----------------------------------------------------------------------
+    // Start and report
+    // -----------------------------------------------------------------------
+
+    function automatic void start();
+        seed_noise(chooser, seed + 64'd7919);
+        noise_on    = mode != STEP;
+        rst_n       = 1'b0;
+        carrier     = 1'b0;
+        now         = 0.0;
+        sent        = 0;
+        misses      = 0;
+        wakes       = 0;
+        false_wakes = 0;
+        starts      = 0;
+        last_wu     = 1'b0;
+        last_en     = 1'b0;
+        sending     = 1'b0;
+        window_end  = -1.0;
+        before_sum  = 0.0;
+        after_sum   = 0.0;
+        before_count = 0;
+        after_count  = 0;
+        writing = wave_file != "";
+        if (writing) begin
+            wave = $fopen(wave_file, "w");
+            if (wave == 0) $fatal(1, "model bench: cannot write %s", wave_file);
+        end
+        if (mode == PACKETS) next_packet();
+    endfunction
+
+    function automatic void report();
+        $display("simulated_s = %e", now);
+        if (mode == PACKETS) begin
+            $display("packets = %0d", sent);
+            $display("misses = %0d", misses);
+            $display("wakes = %0d", wakes);
+        end
+        if (mode == STEP) begin
+            if (before_count == 0 || after_count == 0)
+                $fatal(1, "model bench: step windows hold no samples");
+            $display("voamp_before_v = %e", before_sum / before_count);
+            $display("voamp_after_v = %e", after_sum / after_count);
+            $display("voamp_step_v = %e", after_sum / after_count - before_sum / before_count);
+        end
+        $display("false_wakes = %0d", false_wakes);
+        $display("starts = %0d", starts);
+        if (writing) $fclose(wave);
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Step
+    // -----------------------------------------------------------------------
 
     always_ff @(posedge tick or negedge tick) begin
         if (!started) begin
-            seed_noise(chooser, seed + 64'd7919);
-            noise_on    = mode != STEP;
-            rst_n       = 1'b0;
-            carrier     = 1'b0;
-            now         = 0.0;
-            sent        = 0;
-            misses      = 0;
-            wakes       = 0;
-            false_wakes = 0;
-            starts      = 0;
-            last_wu     = 1'b0;
-            last_en     = 1'b0;
-            sending     = 1'b0;
-            window_end  = -1.0;
-            before_sum  = 0.0;
-            after_sum   = 0.0;
-            before_count = 0;
-            after_count  = 0;
-            wave_every  = 1;
-            writing = wave_file != "";
-            if (writing) begin
-                wave = $fopen(wave_file, "w");
-                if (wave == 0) $fatal(1, "model bench: cannot write %s", wave_file);
-            end
-            if (mode == PACKETS) next_packet();
+            start();
             started = 1'b1;
         end else if (!finished) begin
             now += step_s;
-            if (now > 4.0 * chip) rst_n = 1'b1;
+            if (now > reset_end) rst_n = 1'b1;
 
             // outputs of the step before
             if (en && !last_en) starts++;
@@ -311,22 +339,7 @@ module model_bench (
                         din, clk, ddin, en, wu);
 
             if (finished) begin
-                $display("simulated_s = %e", now);
-                if (mode == PACKETS) begin
-                    $display("packets = %0d", sent);
-                    $display("misses = %0d", misses);
-                    $display("wakes = %0d", wakes);
-                end
-                if (mode == STEP) begin
-                    if (before_count == 0 || after_count == 0)
-                        $fatal(1, "model bench: step windows hold no samples");
-                    $display("voamp_before_v = %e", before_sum / before_count);
-                    $display("voamp_after_v = %e", after_sum / after_count);
-                    $display("voamp_step_v = %e", after_sum / after_count - before_sum / before_count);
-                end
-                $display("false_wakes = %0d", false_wakes);
-                $display("starts = %0d", starts);
-                if (writing) $fclose(wave);
+                report();
                 $finish;
             end
         end

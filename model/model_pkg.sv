@@ -112,8 +112,10 @@ package model_pkg;
             return source.spare;
         end
         do begin
-            u      = 2.0 * uniform(source) - 1.0;
-            v      = 2.0 * uniform(source) - 1.0;
+            u      = uniform(source);
+            u      = 2.0 * u - 1.0;
+            v      = uniform(source);
+            v      = 2.0 * v - 1.0;
             square = u * u + v * v;
         end while (square >= 1.0 || square == 0.0);
         scale            = $sqrt(-2.0 * $ln(square) / square);
