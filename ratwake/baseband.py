@@ -424,13 +424,13 @@ xcomparator vdd 0 voamp vbn 0 {trim} din comparator
 """
 
 
-def bba_deck(header, netlist, direction, amplitude, ac=True):
+def bba_deck(header, netlist, direction, amplitude, ac=True, held_only=False):
     """Held input step, with the .ac response for comparison.
 
     direction -1 is a positive ladder difference, the carrier's sign,
-    which pulls VOAMP down.
+    which pulls VOAMP down. With held_only the run stops at the release.
     """
-    stop = STEP_START + STEP_HOLD + STEP_RECOVERY
+    stop = STEP_START + STEP_HOLD + (0 if held_only else STEP_RECOVERY)
     sign = -direction
     drive = f"""vdrive_p    drive_p vcm dc 0 ac 0.5  pwl({_step_pwl(sign, amplitude)})
 vdrive_n    drive_n vcm dc 0 ac -0.5 pwl({_step_pwl(-sign, amplitude)})"""
@@ -583,12 +583,13 @@ def frontend_sweep(header, netlist, folder, powers_dbm=SWEEP_POWERS_DBM, workers
 # BBA
 # ---------------------------------------------------------------------------
 
-def bba_step(header, netlist, folder, direction, amplitude, ac=False):
+def bba_step(header, netlist, folder, direction, amplitude, ac=False, held_only=False):
     """Idle level, response and step waveform for one step."""
     name = f"bba_{'fall' if direction < 0 else 'rise'}_{amplitude * 1e3:g}mv"
     run_folder = Path(folder) / name
-    figures = spice.run(bba_deck(header, netlist, direction, amplitude, ac), run_folder, name)
-    result = {"direction": direction, "amplitude": amplitude,
+    figures = spice.run(bba_deck(header, netlist, direction, amplitude, ac, held_only),
+                        run_folder, name)
+    result = {"direction": direction, "amplitude": amplitude, "held_only": held_only,
               "idle": spice.single(figures, "voamp_idle")}
     if ac:
         frequency, columns = frontend.read_columns(run_folder / "bba_ac.txt",
@@ -627,16 +628,31 @@ def step_figures(time, voamp, idle, direction):
     }
 
 
-def _bba_jobs(pool, header, netlist, folder):
+def _bba_jobs(pool, header, netlist, folder, for_model=False):
     jobs = []
     for amplitude in sorted(STEP_INPUTS_V, reverse=True):
         for direction in (-1, 1):
+            if for_model and direction > 0 and amplitude != max(STEP_INPUTS_V):
+                continue
             ac = direction < 0 and amplitude == max(STEP_INPUTS_V)
             jobs.append(pool.submit(cores.limited, bba_step, header, netlist, folder,
-                                    direction, amplitude, ac))
+                                    direction, amplitude, ac, for_model))
+    decades = TONE_DECADES[:-1] if for_model else TONE_DECADES
     tones = [pool.submit(cores.limited, bba_tones, header, netlist, folder, decade)
-             for decade in TONE_DECADES]
+             for decade in decades]
     return jobs, tones
+
+
+def top_tones_needed(tones):
+    """True where the low-pass edge does not fall within the tones run so far.
+
+    Above the edge the response only falls, so a crossing found below the
+    top decade is the one that the full set of tones gives."""
+    frequency = np.concatenate([np.asarray(tone[0]) for tone in tones])
+    response = np.concatenate([np.asarray(tone[1]) for tone in tones])
+    order = np.argsort(frequency)
+    _, _, lowpass = band_edges(frequency[order], response[order], bounded=True)
+    return bool(lowpass >= frequency[order][-1])
 
 
 def _response_figures(prefix, frequency, response):
@@ -657,23 +673,47 @@ def _response_figures(prefix, frequency, response):
     }
 
 
-def _bba_result(steps, tones):
+def _bba_result(steps, tones, for_model=False):
+    """The amplifier's figures; for_model takes the held levels alone, from
+    every fall and the largest rise, and tones that may stop a decade short."""
     idle = [step["idle"] for step in steps]
     if max(idle) - min(idle) > 1e-6:
         raise spice.SimulationError("the BBA runs found different idle levels")
     result = {"voamp_idle_v": idle[0], "bba_step_input_v": sorted(STEP_INPUTS_V)}
 
     # transient tones, then .ac for comparison
-    if len(tones) != len(TONE_DECADES):
+    least = len(TONE_DECADES) - 1 if for_model else len(TONE_DECADES)
+    if not least <= len(tones) <= len(TONE_DECADES):
         raise spice.SimulationError("BBA tone runs missing")
+    if len(tones) < len(TONE_DECADES) and top_tones_needed(tones):
+        raise spice.SimulationError("the low-pass edge lies above the tones run")
     frequency = np.concatenate([np.asarray(tone[0]) for tone in tones])
     response = np.concatenate([np.asarray(tone[1]) for tone in tones])
     order = np.argsort(frequency)
     result.update(_response_figures("bba_", frequency[order], response[order]))
-    ac = next(step["response"] for step in steps if "response" in step)
+    ac = next((step["response"] for step in steps if "response" in step), None)
+    if ac is None:
+        raise spice.SimulationError("BBA .ac response missing")
     result.update(_response_figures("bba_ac_", *ac))
 
+    # the levels that the model reads
+    if for_model:
+        for direction, label, wanted in ((-1, "fall", sorted(STEP_INPUTS_V)),
+                                         (1, "rise", [max(STEP_INPUTS_V)])):
+            chosen = sorted((step for step in steps if step["direction"] == direction),
+                            key=lambda step: step["amplitude"])
+            if [step["amplitude"] for step in chosen] != wanted:
+                raise spice.SimulationError(f"BBA {label} steps missing")
+            result[f"bba_{label}_level_v"] = [
+                level_reached(step["time"], step["voamp"], STEP_START, STEP_START + STEP_HOLD,
+                              direction) for step in chosen]
+        result["voamp_min_v"] = result["bba_fall_level_v"][-1]
+        result["voamp_max_v"] = result["bba_rise_level_v"][-1]
+        return result
+
     # each sign, step by step from the smallest
+    if any(step.get("held_only") for step in steps):
+        raise spice.SimulationError("BBA steps stop at their release")
     grid = np.arange(0.0, STEP_START + STEP_HOLD + STEP_RECOVERY + WAVE_STEP / 2, WAVE_STEP)
     result["bba_wave_time_s"] = list(grid)
     for direction, label in ((-1, "fall"), (1, "rise")):
@@ -795,14 +835,22 @@ def voamp_step(header, netlist, folder, power_dbm):
 # All parameters
 # ---------------------------------------------------------------------------
 
-def parameters(header, netlist, folder, workers=None):
-    """Front-end sweep, BBA and noise at one corner, run side by side."""
+def parameters(header, netlist, folder, workers=None, for_model=False):
+    """Front-end sweep, BBA and noise at one corner, run side by side.
+
+    for_model runs only what the model reads. The amplifier's steps then
+    stop at their release, which leaves the held part of each run as it was
+    to the last digit, the smaller rises are left out, and the top decade of
+    tones runs only where the low-pass edge lies above the decade below."""
     with _pool(workers) as pool:
         sweep = _sweep_jobs(pool, header, netlist, folder, SWEEP_POWERS_DBM)
-        steps, tones = _bba_jobs(pool, header, netlist, folder)
+        steps, tones = _bba_jobs(pool, header, netlist, folder, for_model)
         noise = pool.submit(cores.limited, noise_density, header, netlist, folder)
         result = _sweep_result([job.result() for job in sweep])
-        result.update(_bba_result([job.result() for job in steps],
-                                  [job.result() for job in tones]))
+        tones = [job.result() for job in tones]
+        if for_model and top_tones_needed(tones):
+            tones.append(pool.submit(cores.limited, bba_tones, header, netlist, folder,
+                                     max(TONE_DECADES)).result())
+        result.update(_bba_result([job.result() for job in steps], tones, for_model))
         result.update(noise.result())
     return result

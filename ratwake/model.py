@@ -369,7 +369,8 @@ def block_parameters(header, netlist, folder, pool):
     from ratwake import baseband, slicing
 
     folder = Path(folder)
-    analog = pool.submit(baseband.parameters, header, netlist, folder / "baseband")
+    analog = pool.submit(baseband.parameters, header, netlist, folder / "baseband",
+                         for_model=True)
     slicer = pool.submit(slicing.parameters, header, netlist, folder / "slicing")
     parameters = {**analog.result(), **slicer.result()}
     parameters.update(fit_noise(parameters["noise_freq_hz"], parameters["noise_voamp_v2_per_hz"],

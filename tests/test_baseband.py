@@ -251,6 +251,66 @@ def test_bba_result_refuses_missing_steps_and_moved_idle():
         baseband._bba_result(steps, tones)
 
 
+def held_part(step):
+    """The same step as a run stopped at its release."""
+    keep = step["time"] <= baseband.STEP_START + baseband.STEP_HOLD
+    return dict(step, time=step["time"][keep], voamp=step["voamp"][keep], held_only=True)
+
+
+def model_steps():
+    frequency = np.logspace(-1, 7, 321)
+    steps = [held_part(held_step(amplitude, -1)) for amplitude in (0.2, 0.05, 0.1)]
+    steps.append(held_part(held_step(0.2, 1)))
+    steps[0]["response"] = (frequency, band_pass(frequency, -16.8, 36.0, 45e3))
+    return steps
+
+
+def test_model_result_keeps_the_levels_and_band_of_the_full_result():
+    full_steps = [held_step(amplitude, direction)
+                  for amplitude in (0.1, 0.2, 0.05) for direction in (1, -1)]
+    full_steps[0]["response"] = model_steps()[0]["response"]
+    tones = tone_runs(-18.4, 34.0, 56e3)
+    full = baseband._bba_result(full_steps, tones)
+    short = [tone for tone in tones if max(tone[0]) < 1e5]
+    model = baseband._bba_result(model_steps(), short, for_model=True)
+    for name in ("voamp_idle_v", "voamp_min_v", "voamp_max_v", "bba_gain",
+                 "bba_highpass_hz", "bba_lowpass_hz", "bba_ac_gain"):
+        assert model[name] == full[name]
+    assert model["bba_fall_level_v"] == full["bba_fall_level_v"]
+    assert model["voamp_min_v"] == pytest.approx(-0.032, abs=1e-3)
+    assert model["voamp_max_v"] == pytest.approx(1.168, abs=1e-3)
+
+
+def test_top_tones_only_for_an_edge_above_the_decade_below():
+    for gain, edge, needed in ((-18.4, 56e3, False), (-18.4, 90e3, True), (18.4, 7e4, False)):
+        tones = [tone for tone in tone_runs(gain, 34.0, edge) if max(tone[0]) < 1e5]
+        assert baseband.top_tones_needed(tones) is needed
+        assert baseband.top_tones_needed(tones[::-1]) is needed
+
+
+def test_model_result_refuses_short_tones_missing_steps_and_held_runs():
+    short = [tone for tone in tone_runs(-18.4, 34.0, 90e3) if max(tone[0]) < 1e5]
+    with pytest.raises(spice.SimulationError):
+        baseband._bba_result(model_steps(), short, for_model=True)
+    tones = tone_runs(-18.4, 34.0, 56e3)
+    with pytest.raises(spice.SimulationError):
+        baseband._bba_result(model_steps(), tones[2:], for_model=True)
+    with pytest.raises(spice.SimulationError):
+        baseband._bba_result(model_steps()[:-1], tones, for_model=True)
+    with pytest.raises(spice.SimulationError):
+        baseband._bba_result(model_steps()[1:], tones, for_model=True)
+    with pytest.raises(spice.SimulationError):
+        baseband._bba_result(model_steps(), tones)
+
+
+def test_held_only_deck_stops_at_the_release():
+    release = baseband.STEP_START + baseband.STEP_HOLD
+    held = baseband.bba_deck("* header", "* cells", -1, 0.2, held_only=True)
+    full = baseband.bba_deck("* header", "* cells", -1, 0.2)
+    assert f"tran {baseband.STEP_TRAN_STEP:g} {release:g} 0 " in held
+    assert f"tran {baseband.STEP_TRAN_STEP:g} {release + baseband.STEP_RECOVERY:g} 0 " in full
+
+
 # ---------------------------------------------------------------------------
 # Tones
 # ---------------------------------------------------------------------------
