@@ -41,4 +41,3 @@ export HOLD_SLACK_MARGIN = 0.1
 # receiver listens, so they get no port buffers and no leakage from them.
 export DONT_BUFFER_PORTS = 1
 
-export NUM_CORES = 2

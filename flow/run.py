@@ -10,6 +10,10 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ratwake import cores  # noqa: E402
+
 ROOT     = Path(__file__).resolve().parent.parent
 FLOW     = ROOT / "flow"
 CONFIG   = FLOW / "config.mk"
@@ -284,7 +288,7 @@ def make(work, arguments, log_name, corner=None):
     if corner:
         environment["REPORT_CORNER"] = corner
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={work}", *arguments]
+               f"WORK_HOME={work}", f"NUM_CORES={cores.given()}", *arguments]
     log = work / log_name
     with open(log, "w") as stream:
         result = subprocess.run(command, cwd=work, env=environment, stdout=stream,
@@ -347,6 +351,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (FlowError, OSError) as error:
+    except (FlowError, OSError, cores.CoresError) as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         sys.exit(1)
