@@ -555,7 +555,68 @@ boundaries and the correlator ends the reception on too many errors. Driven
 at the 433 MHz pin amplitude of 44.6 mV instead, the same deck at ss woke
 once, with DIN falling 0.14 to 0.30 chip after the carrier stopped.
 
-The fix is open, and the wake row of this bench is on the pending list.
+Note 7.3 gives the cause and the fix.
+
+7.3 Late DIN falls on a clipped packet at ss
+--------------------------------------------
+
+With the 500 kHz carrier raised until the ladders reach the level that
+433 MHz gives at -40 dBm (72.1 mV through the match's 8.76 kOhm at ss, a
+settled ladder difference of 80.9 mV), the whole receiver at ss and
+8.192 kb/s did not wake on either matching 16-bit packet. The runs were a
+scratch copy of the rx_corners bench with that source amplitude. The
+ladders stood at 82 to 91 mV at each carrier stop. VOAMP sat at its 0.07 V
+floor and then lagged the falling ladder, taken through the bba's 25.7 dB,
+by only 0.01 to 0.05 chip, so the amplifier's recovery was a small part of
+the delay.
+The threshold set the rest. The booster pairs were nfets gated from VTHR,
+and their sink fell from 13.6 nA at 0.55 V to 6 nA at 0.45 V and 0.3 nA at
+0.35 V at ss, so VTHR stayed between 0.44 and 0.61 V against an idle level
+of 0.63 V. The ladders then had to discharge to 2.5 to 11.6 mV before VOAMP
+met VTHR, 0.29 to 0.47 chip after the carrier stopped. DIN fell 0.35 to
+0.53 chip late and rose within 0.10 chip. The ring restarts when DDIN
+follows a DIN edge, and CLK came 0.73 chip after that edge, so a low chip
+shortened by more than 0.27 chip ended before its sample.
+
+Two changes were made together. The booster pairs are now pfets with tails
+of fourteen units (95, 142 and 194 nA at ss, tt and ff) and a W/L of 57
+against 0.5, so they work down to VSS while the small-signal tau stays near
+10 chips. A first trial without a floor ran only on the comparator and the
+clock recovery, driven by the recorded VOAMP. VTHR fell to 0.21 V, where the
+comparator's low-Vt input pair had no headroom left, and DIN missed whole
+carrier chips. A low-Vt diode in the down pair's sink now stops the sink
+near the level where the comparator pair runs out, about 0.4 V at ss, and
+tracks it over the corners. The clock recovery's delay element runs at six
+units in place of three (note 3.6), which brings CLK to 0.69 chip after a
+DIN edge at ss and leaves the sample's place in DDIN's chip as it was.
+
+The table below gives the builds run through the whole receiver at ss with
+the same two matching packets and the two-error packet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 30
+
+   * - Build
+     - Wakes of 2
+     - Worst DIN fall, chips
+   * - as built at revision 1d2b131
+     - 0
+     - 0.53
+   * - pfet booster pairs with the low-Vt floor, delay element of six units
+     - 2
+     - 0.37
+
+In the second build VTHR stays between 0.35 and 0.42 V through the packet,
+VOAMP meets it 0.28 to 0.33 chip after each carrier stop, and the
+comparator, slower at that input level, adds 0.03 to 0.05 chip. The
+shortest low chip still ends only 0.04 chip after its sample at ss. With
+the ladder levels of -40 dBm at tt (81.8 mV, 65.4 mV settled) and ff
+(93.0 mV, 49.6 mV) the worst falls are 0.22 and 0.15 chip, and at the pin
+amplitude of the rx_corners bench at ss (46.3 mV) 0.16 chip. Each of these
+runs woke once on each matching packet and stayed silent on the two-error
+packet. The boosters draw about 300 nA at tt at 8.192 kb/s, against 40 nA
+before. They are off at 1 kb/s, where the listening power stays 345.7 nW.
 
 8. Corner crossings
 ===================

@@ -25,7 +25,7 @@ RATE_FIT         = 0.932      # RATE high resistance against 1/8.192
 
 TRIM_STEP        = 0.03
 TRIM_BITS        = 4
-DELAY_UNITS      = 3          # delay element current, in ring units
+DELAY_UNITS      = 6          # delay element current, in ring units
 BUFFER_PULLUP    = 1.25       # clock buffer pull-up, in ring units
 
 RESISTOR_WIDTH   = 0.35
@@ -92,7 +92,7 @@ def sizes(table):
         result[f"XR{stage}NS"] = (starve, TIMING_LENGTH)
     result["XR1RST"] = result["XR2RST"] = result["XR3RST"] = RESET
 
-    # delay element, a ring stage at three times the current with a stage as load
+    # delay element, a ring stage at six times the current with a stage as load
     for index in range(1, DELAY_UNITS + 1):
         result[f"XDPS{index}"] = (unit, TIMING_LENGTH)
         result[f"XDNS{index}"] = (starve, TIMING_LENGTH)

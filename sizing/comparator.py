@@ -22,9 +22,13 @@ PAIR_LENGTH      = 2.0        # gate load on VOAMP sets the bba's bandwidth
 MIRROR_GM_ID     = 17.0
 
 TAU_CHIPS        = 10.0       # centre of the 6 to 16 chip window
-BOOST_UNITS      = 2          # VBN units a booster tail, 20 nA
-BOOST_WIDE       = (20.0, 0.35)   # lvt, W/L 57 against the narrow side
-BOOST_NARROW     = (1.0, 1.0)     # lvt, about 140 mV of dead zone
+BOOST_BIAS_UNITS = 2          # VBN units into the booster pfet diode
+BOOST_UNITS      = 14         # pfet units a booster tail, 140 nA
+BOOST_UNIT       = (2.0, 4.0)     # pfet mirror unit, one VBN unit's current
+BOOST_WIDE       = (20.0, 0.35)   # pfet, W/L 57 against the narrow side
+BOOST_NARROW     = (1.0, 2.0)     # pfet, W/L 0.5 for tau near 10 chips
+BOOST_SINK       = (12.0, 4.0)    # nfet sink mirror, weak inversion at 140 nA
+BOOST_FLOOR      = (10.0, 1.0)    # lvt diode near the comparator pair's density
 THRESHOLD_CAP    = 20e-12
 KICK_CAP         = 2e-12      # start-up boost, held for about 7 ms
 KICK_DEPTH       = 8
@@ -111,16 +115,25 @@ def sizes(table):
     for index in range(SLOW_DEPTH):
         result[f"XTSLOW{index}"] = (1.0, slow_total / SLOW_DEPTH)
 
-    # booster pairs at 8.192 kb/s, two VBN units a tail; the narrow devices'
-    # currents near balance were read from the threshold bench's tau
+    # booster pairs at 8.192 kb/s on pfets, tails mirrored from two VBN
+    # units; the narrow devices' currents near balance were read from the
+    # threshold bench's tau, and the floor diode's density from the
+    # comparator pair's
+    for index in range(BOOST_BIAS_UNITS):
+        result[f"XBBTAIL{index}"] = (UNIT_WIDTH, UNIT_LENGTH)
+        result[f"XBBDIODE{index}"] = BOOST_UNIT
+    result["XBBRATE"] = SWITCH
+    result["XBBOFF"] = SWITCH
     for side in ("D", "U"):
         for index in range(BOOST_UNITS):
-            result[f"XB{side}TAIL{index}"] = (UNIT_WIDTH, UNIT_LENGTH)
-        result[f"XB{side}RATE"] = SWITCH
-    result["XBDIN"] = BOOST_WIDE
-    result["XBDTHR"] = BOOST_NARROW
-    result["XBUIN"] = BOOST_NARROW
-    result["XBUTHR"] = BOOST_WIDE
+            result[f"XB{side}TAIL{index}"] = BOOST_UNIT
+    result["XBDIN"] = BOOST_NARROW
+    result["XBDTHR"] = BOOST_WIDE
+    result["XBUTHR"] = BOOST_NARROW
+    result["XBUIN"] = BOOST_WIDE
+    result["XBDLD"] = BOOST_SINK
+    result["XBDLO"] = BOOST_SINK
+    result["XBDKNEE"] = BOOST_FLOOR
 
     # transconductor pair and mirror sized for a 1 mV pair sigma
     pair_area = 2 * (AVT_NFET / THRESHOLD_OFFSET) ** 2
@@ -129,8 +142,6 @@ def sizes(table):
     result["XTINN"] = (pair_area / THRESHOLD_LENGTH, THRESHOLD_LENGTH)
     result["XTLD"] = (mirror_area / THRESHOLD_MIRROR, THRESHOLD_MIRROR)
     result["XTLO"] = (mirror_area / THRESHOLD_MIRROR, THRESHOLD_MIRROR)
-    result["XBULD"] = result["XTLD"]
-    result["XBULO"] = result["XTLO"]
     side = math.sqrt(THRESHOLD_CAP / MIM_DENSITY) - MIM_GROWTH
     result["XCTHR"] = (side, side)
 

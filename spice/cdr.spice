@@ -121,16 +121,25 @@ XR2LP   VDD   N2     VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42   L=0.5   ad=0.12
 * Delay element
 * ---------------------------------------------------------------------------
 
-* a ring stage with three times its current, about 0.1 chip
+* A ring stage with six times its current, about 0.05 chip. The ring
+* restarts only when DDIN follows DIN, so this delay adds to the time from a
+* DIN edge to the next CLK; three units left 0.73 chip at ss, and a late DIN
+* fall then shortened a low chip past its sample.
 XDPS1   DA    PB     VDD   VDD  sky130_fd_pr__pfet_01v8 W=2.579  L=8     ad=0.7479  as=0.7479  pd=5.738   ps=5.738
 XDPS2   DA    PB     VDD   VDD  sky130_fd_pr__pfet_01v8 W=2.579  L=8     ad=0.7479  as=0.7479  pd=5.738   ps=5.738
 XDPS3   DA    PB     VDD   VDD  sky130_fd_pr__pfet_01v8 W=2.579  L=8     ad=0.7479  as=0.7479  pd=5.738   ps=5.738
+XDPS4   DA    PB     VDD   VDD  sky130_fd_pr__pfet_01v8 W=2.579  L=8     ad=0.7479  as=0.7479  pd=5.738   ps=5.738
+XDPS5   DA    PB     VDD   VDD  sky130_fd_pr__pfet_01v8 W=2.579  L=8     ad=0.7479  as=0.7479  pd=5.738   ps=5.738
+XDPS6   DA    PB     VDD   VDD  sky130_fd_pr__pfet_01v8 W=2.579  L=8     ad=0.7479  as=0.7479  pd=5.738   ps=5.738
 XDPI    DD1   DINI   DA    VDD  sky130_fd_pr__pfet_01v8 W=0.7308 L=8     ad=0.2119  as=0.2119  pd=2.0416  ps=2.0416
 XDNI    DD1   DINI   DB    VSS  sky130_fd_pr__nfet_01v8 W=0.7308 L=8     ad=0.2119  as=0.2119  pd=2.0416  ps=2.0416
 XDNG    DB    VDD    DC    VSS  sky130_fd_pr__nfet_01v8 W=0.42   L=0.5   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XDNS1   DC    NB     VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.6497 L=8     ad=0.1884  as=0.1884  pd=1.8794  ps=1.8794
 XDNS2   DC    NB     VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.6497 L=8     ad=0.1884  as=0.1884  pd=1.8794  ps=1.8794
 XDNS3   DC    NB     VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.6497 L=8     ad=0.1884  as=0.1884  pd=1.8794  ps=1.8794
+XDNS4   DC    NB     VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.6497 L=8     ad=0.1884  as=0.1884  pd=1.8794  ps=1.8794
+XDNS5   DC    NB     VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.6497 L=8     ad=0.1884  as=0.1884  pd=1.8794  ps=1.8794
+XDNS6   DC    NB     VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.6497 L=8     ad=0.1884  as=0.1884  pd=1.8794  ps=1.8794
 
 * the gates of a ring stage as its load
 XDLN    VSS   DD1    VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.7308 L=8     ad=0.2119  as=0.2119  pd=2.0416  ps=2.0416

@@ -47,27 +47,71 @@ XTLD    TM   TM    VDD  VDD  sky130_fd_pr__pfet_01v8 W=2.143 L=8      ad=0.621 a
 XTLO    VTHR TM    VDD  VDD  sky130_fd_pr__pfet_01v8 W=2.143 L=8      ad=0.621 as=0.621 pd=4.866  ps=4.866
 
 * Booster pairs, the transconductor at 8.192 kb/s. At -40 dBm VOAMP swings
-* 0.45 V, several times a plain pair's 2 n Vt linear range, and such a pair
-* slewed VTHR too slowly to leave the idle level within a packet. Each
-* booster pair pits a W/L of 57 against 1, so it is nearly off near balance
-* and turns its 20 nA into VTHR once VOAMP is more than about 140 mV away,
-* down through XBDTHR and up through XBUIN and the mirror. Near balance the
-* two narrow devices' currents set the small-signal tau with the slow tail
-* above, and they cancel but for mismatch. Low-Vt devices keep the tail
-* nodes above 0.1 V with the inputs at 0.5 V at ss.
-XBDTAIL0 BDT  VBN   BDS  VSS  sky130_fd_pr__nfet_01v8     W=1     L=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
-XBDTAIL1 BDT  VBN   BDS  VSS  sky130_fd_pr__nfet_01v8     W=1     L=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
-XBDRATE  BDS  RATE  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42  L=0.5  ad=0.122 as=0.122 pd=1.42   ps=1.42
-XBDIN    VDD  VOAMP BDT  VSS  sky130_fd_pr__nfet_01v8_lvt W=20    L=0.35 ad=5.8   as=5.8   pd=40.58  ps=40.58
-XBDTHR   VTHR VTHR  BDT  VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=1    ad=0.29  as=0.29  pd=2.58   ps=2.58
+* about 0.55 V, several times a plain pair's 2 n Vt linear range. Each pair
+* pits a W/L of 57 against 0.5 on pfets, so it is nearly off near balance
+* and turns its 140 nA into VTHR once VOAMP is about 0.2 V away. Near
+* balance the two narrow devices' currents set the small-signal tau with
+* the slow tail above, and they cancel but for the nfet mirror and mismatch.
+*
+* Nfet pairs gated from VTHR starved their tails below about 0.5 V at ss, so
+* VTHR stayed 0.15 V below idle through a clipped packet and DIN fell 0.35
+* to 0.53 chip after the carrier. The pfet pairs work down to VSS, and a
+* low-Vt diode in the sink sets the floor instead: it stops the down
+* current where the comparator's own low-Vt pair runs out of headroom,
+* about 0.35 V at ss, and tracks it over the corners.
 
-XBUTAIL0 BUT  VBN   BUS  VSS  sky130_fd_pr__nfet_01v8     W=1     L=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
-XBUTAIL1 BUT  VBN   BUS  VSS  sky130_fd_pr__nfet_01v8     W=1     L=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
-XBURATE  BUS  RATE  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42  L=0.5  ad=0.122 as=0.122 pd=1.42   ps=1.42
-XBUIN    BUM  VOAMP BUT  VSS  sky130_fd_pr__nfet_01v8_lvt W=1     L=1    ad=0.29  as=0.29  pd=2.58   ps=2.58
-XBUTHR   VDD  VTHR  BUT  VSS  sky130_fd_pr__nfet_01v8_lvt W=20    L=0.35 ad=5.8   as=5.8   pd=40.58  ps=40.58
-XBULD    BUM  BUM   VDD  VDD  sky130_fd_pr__pfet_01v8     W=2.143 L=8    ad=0.621 as=0.621 pd=4.866  ps=4.866
-XBULO    VTHR BUM   VDD  VDD  sky130_fd_pr__pfet_01v8     W=2.143 L=8    ad=0.621 as=0.621 pd=4.866  ps=4.866
+* bias, two VBN units into a pfet diode at 8.192 kb/s; held off at 1 kb/s
+XBBTAIL0   BBD  VBN   BBS  VSS  sky130_fd_pr__nfet_01v8    W=1      L=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XBBTAIL1   BBD  VBN   BBS  VSS  sky130_fd_pr__nfet_01v8    W=1      L=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XBBRATE    BBS  RATE  VSS  VSS  sky130_fd_pr__nfet_01v8    W=0.42   L=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XBBOFF     BBD  RATE  VDD  VDD  sky130_fd_pr__pfet_01v8    W=0.42   L=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XBBDIODE0  BBD  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBBDIODE1  BBD  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* down tail, 14 units
+XBDTAIL0   BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL1   BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL2   BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL3   BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL4   BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL5   BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL6   BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL7   BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL8   BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL9   BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL10  BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL11  BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL12  BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBDTAIL13  BDT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* down pair, narrow side on VOAMP, each pfet in its own n-well
+XBDIN      BDM  VOAMP BDT  BDT  sky130_fd_pr__pfet_01v8    W=1      L=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XBDTHR     VSS  VTHR  BDT  BDT  sky130_fd_pr__pfet_01v8    W=20     L=0.35  ad=5.8    as=5.8    pd=40.58  ps=40.58
+
+* sink mirror, and the low-Vt floor diode in its own p-well
+XBDLD      BDM  BDM   VSS  VSS  sky130_fd_pr__nfet_01v8    W=12     L=4     ad=3.48   as=3.48   pd=24.58  ps=24.58
+XBDLO      BDK  BDM   VSS  VSS  sky130_fd_pr__nfet_01v8    W=12     L=4     ad=3.48   as=3.48   pd=24.58  ps=24.58
+XBDKNEE    VTHR VTHR  BDK  BDK  sky130_fd_pr__nfet_01v8_lvt W=10     L=1     ad=2.9    as=2.9    pd=20.58  ps=20.58
+
+* up tail, 14 units
+XBUTAIL0   BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL1   BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL2   BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL3   BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL4   BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL5   BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL6   BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL7   BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL8   BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL9   BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL10  BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL11  BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL12  BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XBUTAIL13  BUT  BBD   VDD  VDD  sky130_fd_pr__pfet_01v8    W=2      L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* up pair, narrow diode into VTHR, wide side on VOAMP
+XBUTHR     VTHR VTHR  BUT  BUT  sky130_fd_pr__pfet_01v8    W=1      L=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XBUIN      VSS  VOAMP BUT  BUT  sky130_fd_pr__pfet_01v8    W=20     L=0.35  ad=5.8    as=5.8    pd=40.58  ps=40.58
 
 * 20 pF sets tau near 10 chips at both rates
 XCTHR   VTHR VSS   sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85
