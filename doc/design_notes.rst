@@ -864,3 +864,145 @@ chips wide. Whether the transistors lose 256-bit packets there as the model
 does is not settled, and neither is a fix: a faster threshold slew at the
 fast rate or an earlier CLK after a DIN edge would each widen the margin.
 The specification's sensitivity row is at 1 kb/s, where ss passes.
+
+9.10 Model time on one core
+---------------------------
+
+CI must finish within 150 CPU minutes, and the model bench used about 1,900
+CPU seconds at each corner. A run of ``signoff sim signoff/ratwake.toml model
+--corner tt`` by hand at revision 9c6169c, held to three cores, used 1,887 CPU
+seconds, 913 of them in the model. The bench now takes its workers from the
+cores given in OMP_NUM_THREADS, which signoff sets to one for each bench run,
+and a slot for each core, shared by all its pools, bounds the simulations
+that run at once. The packet and noise runs keep their four parts and seeds,
+so the cores decide only how many parts run together. On one core the bench
+printed the same figures and wrote the same parameter file as with four
+workers. With that change alone (revision c59e3ae) the bench took 29 minutes
+11 seconds at ss, against its limit of 30.
+
+Under callgrind a step of the model took about 1,460 instructions. Its set-up
+code shared a function with the step, and Verilator makes a lambda of each
+call inside an expression, so the compiler cleared the locals of every
+inlined set-up call at each step. The set-up now sits in functions of its
+own, the noise draws are statements, the packet's word is a module variable,
+the amplifier's floor is read from fixed arrays, and after the first eval the
+driver calls the root evaluation without the runtime's two mutexes. With the
+compiler at -O3 a step takes about 845 instructions. Screen, confirm, noise,
+non-matching packet and step runs at tt printed the same counts and figures
+before and after, and the 10,000-packet confirm used 361 CPU seconds where it
+used 666.
+
+For the model the amplifier's steps now stop at their release. Compared point
+by point at tt, the 200 mV fall gave the same waveform to the last digit up
+to the release, where its held level is read. The 50 and 100 mV rises, which
+the model does not read, are left out, and the top decade of tones runs only
+where the low-pass edge lies above the decade below it (57 kHz at tt). The
+amplifier bench by hand keeps every step and tone. No block bench was
+shortened in a way that moves a figure.
+
+The table gives the CPU seconds of each part in four runs by hand, the first
+held to three cores and the others on one core. Both corners gave the same
+figures and parameter files before and after. The CPU of one ngspice deck
+varied by up to a fifth between runs with the load of the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Part
+     - tt, 9c6169c
+     - tt, 67ae5ff
+     - ss, c59e3ae
+     - ss, 67ae5ff
+   * - Front-end sweep, 5 powers
+     - 197
+     - 187
+     - 184
+     - 184
+   * - Amplifier steps
+     - 94
+     - 27
+     - 66
+     - 21
+   * - Amplifier tones
+     - 101
+     - 59
+     - 73
+     - 56
+   * - Noise density
+     - 2
+     - 2
+     - 3
+     - 2
+   * - Comparator trim, offset and held trip
+     - 15
+     - 15
+     - 12
+     - 14
+   * - Comparator response against overdrive
+     - 60
+     - 51
+     - 52
+     - 58
+   * - Threshold filter, both rates
+     - 14
+     - 15
+     - 12
+     - 12
+   * - CTRIM search, both rates
+     - 67
+     - 66
+     - 57
+     - 67
+   * - Oscillator timing, both rates
+     - 48
+     - 50
+     - 36
+     - 44
+   * - Model, sensitivity screens
+     - 60
+     - 42
+     - 50
+     - 34
+   * - Model, 10,000-packet confirm
+     - 666
+     - 361
+     - 675
+     - 358
+   * - Model, 10,000 non-matching packets
+     - 176
+     - 111
+     - 189
+     - 104
+   * - Model, 60 s of noise
+     - 12
+     - 7
+     - 14
+     - 8
+   * - Transistor VOAMP steps at 433 MHz, two powers
+     - 372
+     - 317
+     - 325
+     - 334
+   * - Model agreement runs
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Whole bench
+     - 1,887
+     - 1,314
+     - 1,753
+     - 1,302
+
+With the amplifier fault of section 9.6 planted, the bench at tt failed the
+sensitivity row as before and used 497 CPU seconds, against 568 at revision
+c59e3ae.
+
+The bench now falls short of the 900 CPU seconds aimed at by about 400. More
+than a third of what is left runs the 433 MHz carrier at a step of 0.08 ns,
+in the sweep and in the two transistor steps. The sweep's settings record
+that a 0.16 ns step read 1.3 % low, which would move the model's parameters
+and the agreement figure, and no coarser step was tried. On one core the
+bench's wall time equals its CPU time, 22 minutes at both corners against the
+bench's limit of 30.

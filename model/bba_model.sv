@@ -144,7 +144,9 @@ module bba_model (
             voamp <= idle;
             ready  = 1'b1;
         end else begin
-            noise = 0.0;
+            // An if-else of one variable is folded by Verilator into a
+            // conditional expression, whose call would become a lambda.
+            noise           = 0.0;
             if (noise_on) noise = input_noise();
             driven          = ladder + noise;
             passed          = driven - highpass_state;

@@ -111,6 +111,7 @@ package model_pkg;
             source.has_spare = 1'b0;
             return source.spare;
         end
+        // each draw a statement, which Verilator inlines without a lambda
         do begin
             u      = uniform(source);
             u      = 2.0 * u - 1.0;
