@@ -17,7 +17,7 @@ MODEL   := $(BUILD)/model/model_bench
 LOGIC   := $(BUILD)/logic/logic_bench
 # The model never reads errno, and without it sqrt and log compile inline,
 # which takes a fifth off the model's time with the same results. The
-# compiler's -O3 changes no floating-point result, as -ffast-math would.
+# compiler's -O3 keeps every floating-point result, where -ffast-math would not.
 VERILATE := verilator --cc --exe --build -O3 -CFLAGS "-O3 -fno-math-errno" \
             -Wno-fatal -Wno-lint -Wno-style --prefix Vbench
 
