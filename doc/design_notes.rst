@@ -877,7 +877,7 @@ and a slot for each core, shared by all its pools, bounds the simulations
 that run at once. The packet and noise runs keep their four parts and seeds,
 so the cores decide only how many parts run together. On one core the bench
 printed the same figures and wrote the same parameter file as with four
-workers. With that change alone (revision c59e3ae) the bench took 29 minutes
+workers. With that change alone (revision f8989c1) the bench took 29 minutes
 11 seconds at ss, against its limit of 30.
 
 Under callgrind a step of the model took about 1,460 instructions. Its set-up
@@ -911,9 +911,9 @@ varied by up to a fifth between runs with the load of the machine.
 
    * - Part
      - tt, 9c6169c
-     - tt, 67ae5ff
-     - ss, c59e3ae
-     - ss, 67ae5ff
+     - tt, f4433fd
+     - ss, f8989c1
+     - ss, f4433fd
    * - Front-end sweep, 5 powers
      - 197
      - 187
@@ -997,12 +997,12 @@ varied by up to a fifth between runs with the load of the machine.
 
 With the amplifier fault of section 9.6 planted, the bench at tt failed the
 sensitivity row as before and used 497 CPU seconds, against 568 at revision
-c59e3ae.
+f8989c1.
 
-The bench now falls short of the 900 CPU seconds aimed at by about 400. More
-than a third of what is left runs the 433 MHz carrier at a step of 0.08 ns,
+The bench still uses about 1,300 CPU seconds a corner. More than a third of what is left runs the 433 MHz carrier at a step of 0.08 ns,
 in the sweep and in the two transistor steps. The sweep's settings record
 that a 0.16 ns step read 1.3 % low, which would move the model's parameters
 and the agreement figure, and no coarser step was tried. On one core the
-bench's wall time equals its CPU time, 22 minutes at both corners against the
-bench's limit of 30.
+bench's wall time equals its CPU time, 22 minutes at both corners, and its
+limit in the sign-off configuration is 45 minutes so that a loaded machine
+does not end it.
