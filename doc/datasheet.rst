@@ -524,11 +524,18 @@ Each row is judged by the sign-off command at the typical, slow (ss, 1.62 V,
 and capacitors low) corners. The whole-receiver benches first run a 433 MHz
 large-signal transient of the antenna, the L-match (a 285.6 nH inductor with
 a Q of 40, no external capacitor because the pin and the 150 fF pad estimate
-already resonate it) and the macro. They then drive a 500 kHz carrier with
-the amplitude that the 433 MHz run delivers to the pin, through the match's
-equivalent source resistance at the pin. At 500 kHz the pump capacitors pass
-only part of the carrier to the diodes, so these transients are
-conservative by the printed substitution loss. The logic runs in ngspice
+already resonate it) and the macro. They then drive a 500 kHz carrier
+through the match's equivalent source resistance at the pin. The rx_typical
+and rx_corners benches give it the amplitude that the 433 MHz run delivers
+to the pin. At 500 kHz the pump capacitors pass only part of the carrier to
+the diodes, so at the same pin amplitude these transients give the ladders
+less than 433 MHz does. That is conservative for weak inputs, but at
+-40 dBm the 433 MHz level clips the amplifier, which these transients do not
+reach. The rx_level bench therefore runs 433 MHz at -40 dBm with the
+amplifier as the ladders' load until their difference has settled, and sets
+the 500 kHz amplitude so that the settled ladder difference is the same. It
+sends a packet with two codeword errors at THR 14, which must wake, and 2
+bits after its last chip one with three errors, which must not. The logic runs in ngspice
 through d_cosim with Verilator, and its outputs reach the analog nodes
 through sky130_fd_sc_hd buffers from the kit's transistor netlists.
 
