@@ -96,6 +96,11 @@ rising edge of DIN sets EN, which lets the oscillator run. The logic then
 decodes one packet and clears EN when the packet ends or can no longer
 match.
 
+With RATE high the threshold's booster pairs are on, so that VTHR leaves its
+idle level within the first chips of a strong packet. They add about 300 nA
+of supply current at tt (design notes, section 7.3). With RATE low they are
+off, and the listening power of section 4 holds.
+
 3.2 Packet
 ----------
 
@@ -107,7 +112,7 @@ twice the bit rate, 2 kchip/s or 16.384 kchip/s.
 3.3 Decoder and correlator
 --------------------------
 
-The clock recovery delays DIN by about 0.1 chip into DDIN, and each DIN
+The clock recovery delays DIN by about 0.05 chip into DDIN, and each DIN
 edge restarts the oscillator so that CLK rises near the middle of each DDIN
 chip. On CLK the logic pairs chips into bits. A pair of equal chips is a
 Manchester violation and counts as a mismatch. The start bit must decode as
@@ -535,9 +540,11 @@ reach. The rx_level bench therefore runs 433 MHz at -40 dBm with the
 amplifier as the ladders' load until their difference has settled, and sets
 the 500 kHz amplitude so that the settled ladder difference is the same. It
 sends a packet with two codeword errors at THR 14, which must wake, and 2
-bits after its last chip one with three errors, which must not. The logic runs in ngspice
-through d_cosim with Verilator, and its outputs reach the analog nodes
-through sky130_fd_sc_hd buffers from the kit's transistor netlists.
+bits after its last chip one with three errors, which must not, and loads
+DIN, CLK and DDIN with the kit's buffer inputs and 20 fF each. The logic
+runs in ngspice through d_cosim with Verilator, and its outputs reach the
+analog nodes through sky130_fd_sc_hd buffers from the kit's transistor
+netlists.
 
 Every run sets gmin to 1e-15, so no node's level rests on the solver. The
 ladder core passes drc in KLayout and Magic, lvs with Netgen and parasitic
@@ -672,7 +679,7 @@ revision a9366ad, with the documents and the logic bench's parameter file
 changed in the working tree, and their tables are kept in
 doc/records/sensitivity.csv and doc/records/false_wakes.csv. The curve steps
 down from -44 dBm in 1 dB steps with up to 1000 packets a point, each of the
-four workers stopping after 25 misses, until every packet is missed.
+four parts of a point stopping after 25 misses, until every packet is missed.
 
 At 1 kb/s the curve crosses 1e-3 between -55 and -56 dBm at tt, -56 and
 -57 dBm at ss and -53 and -54 dBm at ff, which agrees with the sign-off
@@ -681,9 +688,13 @@ they do at 1 kb/s, but at ss the model missed every packet at -44 dBm.
 In the first chips of a packet the threshold has not yet left idle, DIN
 falls 0.2 to 0.33 chip after the carrier stops, and CLK, which rises 0.78
 chip after each DIN edge at that corner and rate, then samples the wrong
-chip. The whole-receiver transient at ss and 8.192 kb/s woke on both of its
-16-bit packets at -40 dBm. Whether 256-bit packets at that corner and rate
-are lost on the transistors too is open (design notes, section 9.9). The
+chip. These records were made before the threshold boosters and the
+clock-recovery delay were changed (design notes, section 7.3), and were not
+run again. The whole-receiver transient at ss and 8.192 kb/s woke on both of
+its 16-bit packets at -40 dBm with the carrier at the 433 MHz pin amplitude.
+With the ladder level that 433 MHz gives at -40 dBm it failed to wake at ss
+before that change, and the rx_level bench now wakes there. Whether 256-bit
+packets at that corner and rate are lost on the transistors is open. The
 specification sets its sensitivity at 1 kb/s only.
 
 The false-wake record is listed below. No corner woke on any of the 10,000

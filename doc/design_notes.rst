@@ -221,7 +221,8 @@ equal chips, which leaves the trimmed period about 8 % short of the chip at
 3.6 Delay element too long
 --------------------------
 
-Two current units gave 0.16 chip of delay. Three units give 0.11 chip.
+Two current units gave 0.16 chip of delay and three gave 0.11 chip. Note 7.3
+moves it to six units.
 
 4. Baseband amplifier
 =====================
@@ -438,6 +439,7 @@ V inputs leave. The boosters are off at 1 kb/s, so the listening power is
 unchanged, and the wide device on VOAMP leaves the bba at 47 and 50 kHz at
 tt and ff. The boosters' residual imbalance is not in the 1 kb/s trim and
 moves VTHR by 0.8 mV at tt and 1.4 mV at ff against the idle margin.
+Note 7.3 replaces these pairs with pfet pairs that work down to VSS.
 
 6. Logic and simulation
 =======================
@@ -568,9 +570,8 @@ scratch copy of the rx_corners bench with that source amplitude. The
 ladders stood at 82 to 91 mV at each carrier stop. VOAMP sat at its 0.07 V
 floor and then lagged the falling ladder, taken through the bba's 25.7 dB,
 by only 0.01 to 0.05 chip, so the amplifier's recovery was a small part of
-the delay.
-The threshold set the rest. The booster pairs were nfets gated from VTHR,
-and their sink fell from 13.6 nA at 0.55 V to 6 nA at 0.45 V and 0.3 nA at
+the delay. The threshold set the rest. The booster pairs were nfets gated
+from VTHR, and their sink fell from 13.6 nA at 0.63 V to 6 nA at 0.45 V and 0.3 nA at
 0.35 V at ss, so VTHR stayed between 0.44 and 0.61 V against an idle level
 of 0.63 V. The ladders then had to discharge to 2.5 to 11.6 mV before VOAMP
 met VTHR, 0.29 to 0.47 chip after the carrier stopped. DIN fell 0.35 to
@@ -588,7 +589,8 @@ carrier chips. A low-Vt diode in the down pair's sink now stops the sink
 near the level where the comparator pair runs out, about 0.4 V at ss, and
 tracks it over the corners. The clock recovery's delay element runs at six
 units in place of three (note 3.6), which brings CLK to 0.69 chip after a
-DIN edge at ss and leaves the sample's place in DDIN's chip as it was.
+DIN edge at ss, while the latest sample in DDIN's chip (cdr bench, ss,
+8.192 kb/s) moves only from 0.63 to 0.64.
 
 The table below gives the builds run through the whole receiver at ss with
 the same two matching packets and the two-error packet.
@@ -612,11 +614,12 @@ VOAMP meets it 0.28 to 0.33 chip after each carrier stop, and the
 comparator, slower at that input level, adds 0.03 to 0.05 chip. The
 shortest low chip still ends only 0.04 chip after its sample at ss. With
 the ladder levels of -40 dBm at tt (81.8 mV, 65.4 mV settled) and ff
-(93.0 mV, 49.6 mV) the worst falls are 0.22 and 0.15 chip, and at the pin
-amplitude of the rx_corners bench at ss (46.3 mV) 0.16 chip. Each of these
-runs woke once on each matching packet and stayed silent on the two-error
-packet. The boosters draw about 300 nA at tt at 8.192 kb/s, against 40 nA
-before. They are off at 1 kb/s, where the listening power stays 345.7 nW.
+(93.0 mV, 49.6 mV) the worst falls are 0.22 and 0.15 chip, and at a pin
+amplitude of 46.3 mV at ss 0.16 chip. Each of these runs, and rx_corners
+itself at tt, ss and ff, woke once on each matching packet and stayed
+silent on the two-error packet. The boosters draw about 300 nA at tt at
+8.192 kb/s, against 40 nA before. They are off at 1 kb/s, where the
+listening power stays 345.7 nW.
 
 8. Corner crossings
 ===================
@@ -859,11 +862,13 @@ packet were never sampled, and the decoder aborted within 10 bits. The
 cdr bench gives the same timing: its latest sample at ss and 8.192 kb/s is
 0.64 chip into DDIN's chip, with DDIN 0.12 chip behind DIN. The whole-receiver
 transient at ss and 8.192 kb/s woke on both of its 16-bit packets at
--40 dBm, where one error is allowed, and its first DIN chip was up to 1.27
-chips wide. Whether the transistors lose 256-bit packets there as the model
-does is not settled, and neither is a fix: a faster threshold slew at the
-fast rate or an earlier CLK after a DIN edge would each widen the margin.
-The specification's sensitivity row is at 1 kb/s, where ss passes.
+-40 dBm with the carrier at the 433 MHz pin amplitude, where one error is
+allowed, and its first DIN chip was up to 1.27 chips wide. With the ladder
+level that 433 MHz gives at -40 dBm it failed to wake at ss and 8.192 kb/s
+(note 7.2). The pfet threshold boosters and the shorter clock-recovery delay
+of note 7.3 are the fix for that case. The sensitivity record was not run
+again after them, so whether the model still loses 8.192 kb/s packets at ss
+is not known. The specification's sensitivity row is at 1 kb/s.
 
 9.10 Model time on one core
 ---------------------------

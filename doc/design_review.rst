@@ -37,7 +37,7 @@ the test or run that covers it. No limit of the specification was eased.
        back, so DIN stays high for 1.5 chips and the start bit decodes as a
        violation.
      - serious
-     - Baseband time constant at most 4 us, delay element about 0.1 chip,
+     - Baseband time constant at most 4 us, delay element about 0.05 chip,
        threshold time constant 6 to 16 chips.
      - rx_typical and rx_corners from silence with first bits 1 and 0, and
        the printed width of the first DIN chip
@@ -209,3 +209,11 @@ runs. They are listed in the same form.
      - minor
      - None needed in the circuit.
      - threshold_phase_margin at every corner and both rates
+   * - 20
+     - At ss and 8.192 kb/s the ladder level of -40 dBm at 433 MHz clips the
+       bba, VTHR stays near idle, and DIN falls up to 0.53 chip late, so a
+       packet at the threshold does not wake.
+     - serious
+     - Pfet threshold boosters with a low-Vt floor, and a six-unit delay
+       element.
+     - wake_ladder_level and reject_ladder_level (rx_level) at every corner
