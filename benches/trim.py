@@ -17,11 +17,11 @@ HOT       = 85
 def dc_offsets(header, netlist, folder, zero, held):
     """Offsets from DC sweeps with VTHR held, for parts the ramps miss.
 
-    A part out of the trim range, or whose codes do not step as designed,
-    gives no trip inside its ramp windows. It still fails offset_trimmed
-    with a figure rather than voiding the run. held lists the codes it
-    could be left at. The margins are not printed, and their rows read not
-    measured."""
+    A part out of the trim range, whose DIN is not monotonic over the codes,
+    or whose codes do not step as designed, gives no trip inside its ramp
+    windows. It still fails offset_trimmed with a figure rather than voiding
+    the run. held lists the codes it could be left at. The margins are not
+    printed, and their rows read not measured."""
     trips = trim.locate(header, netlist, folder, TRIM_VDD, sorted({0, *held}))
 
     print(f"zero_code = {zero}")
@@ -40,6 +40,10 @@ def main():
     except trim.Untrimmable as part:
         print(f"trim: {part}", file=sys.stderr)
         dc_offsets(header, netlist, folder, part.code, (part.code,))
+        return
+    except trim.NotMonotonic as part:
+        print(f"trim: {part}", file=sys.stderr)
+        dc_offsets(header, netlist, folder, part.code, (part.code - 1, part.code))
         return
     idle = trim.idle_code(zero)
 

@@ -219,14 +219,14 @@ case.
      - schematic with extracted core
    * - Earliest sample, as a fraction of the chip after its start
      - at least 0.25
-     - 0.4131
+     - 0.4186
      -  
      - ff rate=1
      - met on the schematic
      - schematic
    * - Latest sample, as a fraction of the chip after its start
      - at most 0.75
-     - 0.6291
+     - 0.6405
      -  
      - ss rate=1
      - met on the schematic
@@ -240,21 +240,21 @@ case.
      - schematic
    * - Comparator offset after trim
      - at most 2
-     - 1.0549
+     - 0.9892
      - mV
-     - tt sample 2
+     - tt sample 25
      - met on the schematic
      - schematic
    * - Sigma of the comparator offset before trim (reported)
      - no limit
-     - 6.5174
+     - 6.4879
      - mV
      - tt, sigma of 30 samples
      - measured on the schematic (stretch)
      - schematic
    * - Phase margin of the baseband amplifier loop
      - at least 60
-     - 107.75
+     - 106.46
      - deg
      - tt
      - met on the schematic
@@ -275,7 +275,7 @@ case.
      - schematic
    * - Input power for a missed-detection ratio of 1e-3 over 10,000 packets
      - at most -40
-     - -53
+     - -51.5
      - dBm
      - ff
      - met on the schematic
@@ -303,7 +303,7 @@ case.
      - model
    * - Baseband amplitude of the model against the transistors
      - at most 1.5
-     - 0.2255
+     - 0.2199
      - dB
      - ss
      - met on the schematic
@@ -364,86 +364,23 @@ case.
      - tt
      - measured (stretch)
      - flow (routed logic)
-   * - Threshold time constant at 1 kb/s, in chips
-     - at least 6, at most 16
-     - 7.6718
+   * - Wakes at the 433 MHz ladder level of -40 dBm on a codeword at the threshold, 8.192 kb/s
+     - at least 1, at most 1
+     - 1
      -  
-     - ff
-     - met on the schematic
-     - schematic
-   * - Threshold time constant at 8.192 kb/s, in chips
-     - at least 6, at most 16
-     - 9.0284
-     -  
-     - ff
-     - met on the schematic
-     - schematic
-   * - Input resistance drift over -40 to 85 C, every mismatch sample
-     - at most 25
-     - 6.4782
-     - %
-     - ss sample 12
+     - tt
      - met on the schematic
      - schematic with extracted core
-   * - Spread of the input resistance at 27 C over mismatch, sigma over mean
-     - no limit
-     - 0.08419
+   * - Stays silent for the next packet, 2 bits later, one error beyond
+     - at most 0
+     - 0
      -  
-     - tt, sigma/mean of 30 samples
-     - measured on the schematic (stretch)
-     - schematic with extracted core
-   * - Phase margin of the threshold follower into its capacitor
-     - at least 60
-     - 89.964
-     - deg
-     - ff rate=1
-     - met on the schematic
-     - schematic
-   * - Macro capacitance at the RF pin, pad excluded
-     - at most 350
-     - 329.97
-     - fF
-     - ss
+     - tt
      - met on the schematic
      - schematic with extracted core
-   * - Latest sample over mismatch at the slow corner, 8.192 kb/s
-     - at most 0.75
-     - 0.6392
-     -  
-     - ss rate=1 sample 4
-     - met on the schematic
-     - schematic
-   * - Earliest sample over mismatch at the fast corner, 8.192 kb/s
-     - at least 0.25
-     - 0.428
-     -  
-     - ff rate=1 sample 4
-     - met on the schematic
-     - schematic
-   * - Idle margin at -40 C with the 27 C trim code held
-     - at least 0
-     - 6.2957
-     - mV
-     - tt sample 10
-     - met on the schematic
-     - schematic
-   * - Idle margin at 85 C with the 27 C trim code held
-     - at least 0
-     - 4.8285
-     - mV
-     - tt sample 10
-     - met on the schematic
-     - schematic
-   * - Largest error of a trim step against 2 mV, over all codes at 27 C
-     - at most 10
-     - 20.77
-     - %
-     - tt sample 21
-     - missed on the schematic
-     - schematic
    * - Width of the first DIN chip of each packet, in chips
      - no limit
-     - 1.128
+     - 1.1
      -  
      - tt
      - measured on the schematic (stretch)
@@ -464,9 +401,9 @@ case.
      - schematic with extracted core
    * - Time from a 10 us supply ramp until the weak nodes stay within 1 mV of their operating point and DIN stays low
      - at most 100
-     - 36.59
+     - 45.7
      - ms
-     - tt
+     - ss
      - met on the schematic
      - schematic with extracted core
    * - A -40 dBm packet 20 ms after a 2 us burst of -20 dBm gives DIN its first-chip pulse
@@ -478,26 +415,104 @@ case.
      - schematic with extracted core
    * - Worst offset of a coupled ladder gate from VG just before that packet
      - no limit
-     - 4.868e-07
+     - 1.511e-08
      - mV
      - tt
      - measured on the schematic (stretch)
      - schematic with extracted core
    * - High-pass corner of the baseband amplifier, set by its input DC paths
      - no limit
-     - 36.479
+     - 31.476
      - Hz
      - tt
      - measured on the schematic (stretch)
      - schematic
+   * - Threshold time constant at 1 kb/s, in chips
+     - at least 6, at most 16
+     - 7.725
+     -  
+     - ff
+     - met on the schematic
+     - schematic
+   * - Threshold time constant at 8.192 kb/s, in chips
+     - at least 6, at most 16
+     - 8.1982
+     -  
+     - ff
+     - met on the schematic
+     - schematic
+   * - Input resistance drift over -40 to 85 C, every mismatch sample
+     - at most 25
+     - 6.4782
+     - %
+     - ss sample 12
+     - met on the schematic
+     - schematic with extracted core
+   * - Spread of the input resistance at 27 C over mismatch, sigma over mean
+     - no limit
+     - 0.08419
+     -  
+     - tt, sigma/mean of 30 samples
+     - measured on the schematic (stretch)
+     - schematic with extracted core
+   * - Phase margin of the threshold follower into its capacitor
+     - at least 60
+     - 89.27
+     - deg
+     - ff rate=1
+     - met on the schematic
+     - schematic
+   * - Macro capacitance at the RF pin, pad excluded
+     - at most 350
+     - 329.97
+     - fF
+     - ss
+     - met on the schematic
+     - schematic with extracted core
+   * - Latest sample over mismatch at the slow corner, 8.192 kb/s
+     - at most 0.75
+     - 0.6567
+     -  
+     - ss rate=1 sample 3
+     - met on the schematic
+     - schematic
+   * - Earliest sample over mismatch at the fast corner, 8.192 kb/s
+     - at least 0.25
+     - 0.4307
+     -  
+     - ff rate=1 sample 4
+     - met on the schematic
+     - schematic
+   * - Idle margin at -40 C with the 27 C trim code held
+     - at least 0
+     - 6.2375
+     - mV
+     - tt sample 17
+     - met on the schematic
+     - schematic
+   * - Idle margin at 85 C with the 27 C trim code held
+     - at least 0
+     - 9.5035
+     - mV
+     - tt sample 5
+     - met on the schematic
+     - schematic
+   * - Largest error of a trim step against 2 mV, over all codes at 27 C
+     - at most 10
+     - 22.06
+     - %
+     - tt sample 23
+     - missed on the schematic
+     - schematic
 
-The model's sensitivity at 1 kb/s is -55.5, -56.5 and -53.0 dBm at tt, ss and
-ff, each confirmed by 10,000 packets with 9, 1 and 10 misses. At ff the
-misses come from receptions that noise alone starts just before a packet,
-a floor that does not fall with power (design notes, section 9.8), so that
-corner meets its 10 misses with no spare. The model's VOAMP step is within
-0.23 dB of the transistors at every found power and at -40 dBm, where the
-model clips at a floor read at the ladder's level. The logic through the
+The model's sensitivity at 1 kb/s is -55.5, -56.5 and -51.5 dBm at tt, ss
+and ff, each confirmed by 10,000 packets with 10, 1 and 1 misses, so tt
+meets its 10 misses with no spare. In this run the model's noise started no
+reception in 60 s at any corner, against 45 at ff in the run of design
+notes section 9.8. The idle margin at 85 C rose from 4.83 to 9.50 mV with
+the booster change of design notes section 7.3. The model's
+VOAMP step is within 0.22 dB of the transistors at every found power and at
+-40 dBm, where the model clips at a floor read at the ladder's level. The logic through the
 flow has 455 cells in a core of 11,031 um2, 2.1 nW of leakage at tt, and a
 clear pulse 0.49 ns wider than the reset pin's minimum at the fast corner.
 
@@ -594,10 +609,10 @@ the row. Beside that run the bench compares the model's VOAMP step with a
 433 MHz transistor transient of the match, detector, amplifier and
 comparator at the power found and at -40 dBm, sends 10,000 non-matching
 packets at -40 dBm and 8.192 kb/s (half of them one error beyond THR), and
-runs 60 s of noise alone. In the sign-off run of revision dad8619 each
-corner's bench took about 16 minutes beside the other benches and about
-1,900 CPU seconds, of which 920 to 935 went to the model at a step of
-0.98 us.
+runs 60 s of noise alone. The bench runs on the cores that signoff gives
+it, one in a sign-off run. In the sign-off run of revision a8fed70 each
+corner's bench took about 1,550 CPU seconds on one core, of which 518 to
+570 went to the model at a step of 0.98 us.
 
 The block benches that give the model its parameters are listed below.
 

@@ -179,6 +179,15 @@ class Untrimmable(ValueError):
         self.code = code
 
 
+class NotMonotonic(ValueError):
+    """DIN changes more than once over the codes; code is the first from
+    which it stays low, the zero code that the trim procedure gives."""
+
+    def __init__(self, message, code):
+        super().__init__(message)
+        self.code = code
+
+
 def zero_from_levels(levels):
     """Lowest code from which DIN stays low; DIN must fall exactly once."""
     order = sorted(levels)
@@ -189,7 +198,9 @@ def zero_from_levels(levels):
         raise Untrimmable("DIN is high at the highest code: offset beyond the trim range", order[-1])
     falls = [index for index in range(1, len(sequence)) if sequence[index - 1] != sequence[index]]
     if len(falls) != 1:
-        raise ValueError(f"DIN is not monotonic over the codes ({len(falls)} changes)")
+        last_high = max(index for index, level in enumerate(sequence) if level)
+        raise NotMonotonic(f"DIN is not monotonic over the codes ({len(falls)} changes)",
+                           order[last_high + 1])
     return order[falls[0]]
 
 

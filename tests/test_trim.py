@@ -104,6 +104,25 @@ def test_zero_code_refuses_bad_logs(name, error):
         trim.zero_code(case(name))
 
 
+def test_non_monotonic_part_keeps_the_procedure_zero_code():
+    # DIN high up to code 2, low from 3 to 9, high again at 10
+    with pytest.raises(trim.NotMonotonic) as part:
+        trim.zero_code(case("trim_search_not_monotonic.log"))
+    assert part.value.code == 11
+
+
+def test_non_monotonic_zero_code_after_the_last_high_code():
+    levels = {code: 0 for code in range(-3, 4)}
+    levels.update({-3: 1, -2: 1, 0: 1})
+    with pytest.raises(trim.NotMonotonic) as part:
+        trim.zero_from_levels(levels)
+    assert part.value.code == 1
+    levels.update({0: 0, 1: 1, 2: 0})
+    with pytest.raises(trim.NotMonotonic) as part:
+        trim.zero_from_levels(levels)
+    assert part.value.code == 2
+
+
 def test_zero_code_refuses_an_empty_log():
     with pytest.raises(spice.SimulationError):
         trim.zero_code("")

@@ -45,19 +45,19 @@ benches at the same corner, and its noise is an estimate from .noise.
 | Stays silent, in the same run, for a codeword one error beyond the threshold | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic with extracted core |
 | Analog listening power at 1 kb/s with no signal | at most 500 | 345.7 | nW | tt | 345.7 | 345.7 | met on the schematic | schematic with extracted core |
 | Input resistance at 433 MHz, largest change from its 27 C value over -40 to 85 C | at most 25 | 3.0556 | % | ss | 3.0465 | 3.0556 | met on the schematic | schematic with extracted core |
-| Earliest sample, as a fraction of the chip after its start | at least 0.25 | 0.4131 |  | ff rate=1 | 0.4131 | 0.5723 | met on the schematic | schematic |
-| Latest sample, as a fraction of the chip after its start | at most 0.75 | 0.6291 |  | ss rate=1 | 0.5536 | 0.6291 | met on the schematic | schematic |
+| Earliest sample, as a fraction of the chip after its start | at least 0.25 | 0.4186 |  | ff rate=1 | 0.4186 | 0.5805 | met on the schematic | schematic |
+| Latest sample, as a fraction of the chip after its start | at most 0.75 | 0.6405 |  | ss rate=1 | 0.5534 | 0.6405 | met on the schematic | schematic |
 | Chips not sampled exactly once inside their middle half | at most 0 | 0 |  | tt rate=0 | 0 | 0 | met on the schematic | schematic |
-| Comparator offset after trim | at most 2 | 1.0549 | mV | tt sample 2 | 0.0203 | 1.0549 | met on the schematic | schematic |
-| Sigma of the comparator offset before trim (reported) | no limit | 6.5174 | mV | tt, sigma of 30 samples | 6.5174 | 6.5174 | measured on the schematic (stretch) | schematic |
-| Phase margin of the baseband amplifier loop | at least 60 | 107.75 | deg | tt | 107.75 | 115.52 | met on the schematic | schematic |
+| Comparator offset after trim | at most 2 | 0.9892 | mV | tt sample 25 | 0.0078 | 0.9892 | met on the schematic | schematic |
+| Sigma of the comparator offset before trim (reported) | no limit | 6.4879 | mV | tt, sigma of 30 samples | 6.4879 | 6.4879 | measured on the schematic (stretch) | schematic |
+| Phase margin of the baseband amplifier loop | at least 60 | 106.46 | deg | tt | 106.46 | 115.39 | met on the schematic | schematic |
 | PTAT current within 10% of its final value after the supply reaches 90% | at most 1000 | 16.515 | us | ss tramp=1e-05 | 0 | 16.515 | met on the schematic | schematic |
 | PTAT current at the end of the start-up run over its operating-point value | at least 0.9, at most 1.1 | 1 |  | ss tramp=1e-05 | 1 | 1 | met on the schematic | schematic |
-| Input power for a missed-detection ratio of 1e-3 over 10,000 packets | at most -40 | -53 | dBm | ff | -56.5 | -53 | met on the schematic | model |
+| Input power for a missed-detection ratio of 1e-3 over 10,000 packets | at most -40 | -51.5 | dBm | ff | -56.5 | -51.5 | met on the schematic | model |
 | Input power for a missed-detection ratio of 1e-3 at typical and 27 C | at most -49.5 | -55.5 | dBm | tt | -55.5 | -55.5 | met on the schematic (stretch) | model |
 | Wake-ups in 10,000 non-matching packets at -40 dBm | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) | model |
 | Wake-ups in 60 s of noise alone | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) | model |
-| Baseband amplitude of the model against the transistors | at most 1.5 | 0.2255 | dB | ss | 0.0721 | 0.2255 | met on the schematic | model and schematic with extracted core |
+| Baseband amplitude of the model against the transistors | at most 1.5 | 0.2199 | dB | ss | 0.097 | 0.2199 | met on the schematic | model and schematic with extracted core |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | model with the logic RTL |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | logic RTL in Icarus |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met | flow (routed logic) |
@@ -66,24 +66,26 @@ benches at the same corner, and its noise is an estimate from .noise.
 | Worst setup slack at the fast corner with a 5% derate | at least 0 | 9154.8 | ns | tt | 9154.8 | 9154.8 | met | flow (routed logic) |
 | Worst hold slack at the fast corner with a 5% derate | at least 0 | 0.29 | ns | tt | 0.29 | 0.29 | met | flow (routed logic) |
 | Leakage of the logic at the typical corner, from the flow (reported) | no limit | 2.0992 | nW | tt | 2.0992 | 2.0992 | measured (stretch) | flow (routed logic) |
-| Threshold time constant at 1 kb/s, in chips | at least 6, at most 16 | 7.6718 |  | ff | 7.6718 | 10.247 | met on the schematic | schematic |
-| Threshold time constant at 8.192 kb/s, in chips | at least 6, at most 16 | 9.0284 |  | ff | 9.0284 | 11.307 | met on the schematic | schematic |
-| Input resistance drift over -40 to 85 C, every mismatch sample | at most 25 | 6.4782 | % | ss sample 12 | 0.71677 | 6.4782 | met on the schematic | schematic with extracted core |
-| Spread of the input resistance at 27 C over mismatch, sigma over mean | no limit | 0.08419 |  | tt, sigma/mean of 30 samples | 0.08419 | 0.08419 | measured on the schematic (stretch) | schematic with extracted core |
-| Phase margin of the threshold follower into its capacitor | at least 60 | 89.964 | deg | ff rate=1 | 89.964 | 90.98 | met on the schematic | schematic |
-| Macro capacitance at the RF pin, pad excluded | at most 350 | 329.97 | fF | ss | 308.2 | 329.97 | met on the schematic | schematic with extracted core |
-| Latest sample over mismatch at the slow corner, 8.192 kb/s | at most 0.75 | 0.6392 |  | ss rate=1 sample 4 | 0.6217 | 0.6392 | met on the schematic | schematic |
-| Earliest sample over mismatch at the fast corner, 8.192 kb/s | at least 0.25 | 0.428 |  | ff rate=1 sample 4 | 0.428 | 0.4594 | met on the schematic | schematic |
-| Idle margin at -40 C with the 27 C trim code held | at least 0 | 6.2957 | mV | tt sample 10 | 6.2957 | 9.4621 | met on the schematic | schematic |
-| Idle margin at 85 C with the 27 C trim code held | at least 0 | 4.8285 | mV | tt sample 10 | 4.8285 | 7.1027 | met on the schematic | schematic |
-| Largest error of a trim step against 2 mV, over all codes at 27 C | at most 10 | 20.77 | % | tt sample 21 | 6.865 | 20.77 | missed on the schematic | schematic |
-| Width of the first DIN chip of each packet, in chips | no limit | 1.128 |  | tt | 1.102 | 1.269 | measured on the schematic (stretch) | schematic with extracted core |
+| Wakes at the 433 MHz ladder level of -40 dBm on a codeword at the threshold, 8.192 kb/s | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic with extracted core |
+| Stays silent for the next packet, 2 bits later, one error beyond | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic with extracted core |
+| Width of the first DIN chip of each packet, in chips | no limit | 1.1 |  | tt | 1.068 | 1.107 | measured on the schematic (stretch) | schematic with extracted core |
 | Ladder output at 500 kHz against 433 MHz for the same pin drive | no limit | 16.296 | dB | tt | 12.99 | 19.269 | measured on the schematic (stretch) | schematic with extracted core |
 | Baseband time constant of the detector ladders | no limit | 4.0033 | us | tt | 3.1419 | 4.881 | measured on the schematic (stretch) | schematic with extracted core |
-| Time from a 10 us supply ramp until the weak nodes stay within 1 mV of their operating point and DIN stays low | at most 100 | 36.59 | ms | tt | 26.06 | 36.59 | met on the schematic | schematic with extracted core |
+| Time from a 10 us supply ramp until the weak nodes stay within 1 mV of their operating point and DIN stays low | at most 100 | 45.7 | ms | ss | 14.71 | 45.7 | met on the schematic | schematic with extracted core |
 | A -40 dBm packet 20 ms after a 2 us burst of -20 dBm gives DIN its first-chip pulse | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic with extracted core |
-| Worst offset of a coupled ladder gate from VG just before that packet | no limit | 4.868e-07 | mV | tt | 1.901e-07 | 8.991e-07 | measured on the schematic (stretch) | schematic with extracted core |
-| High-pass corner of the baseband amplifier, set by its input DC paths | no limit | 36.479 | Hz | tt | 36.479 | 93.729 | measured on the schematic (stretch) | schematic |
+| Worst offset of a coupled ladder gate from VG just before that packet | no limit | 1.511e-08 | mV | tt | 1.511e-08 | 2.498e-07 | measured on the schematic (stretch) | schematic with extracted core |
+| High-pass corner of the baseband amplifier, set by its input DC paths | no limit | 31.476 | Hz | tt | 31.476 | 93.83 | measured on the schematic (stretch) | schematic |
+| Threshold time constant at 1 kb/s, in chips | at least 6, at most 16 | 7.725 |  | ff | 7.725 | 10.247 | met on the schematic | schematic |
+| Threshold time constant at 8.192 kb/s, in chips | at least 6, at most 16 | 8.1982 |  | ff | 8.1982 | 10.015 | met on the schematic | schematic |
+| Input resistance drift over -40 to 85 C, every mismatch sample | at most 25 | 6.4782 | % | ss sample 12 | 0.71677 | 6.4782 | met on the schematic | schematic with extracted core |
+| Spread of the input resistance at 27 C over mismatch, sigma over mean | no limit | 0.08419 |  | tt, sigma/mean of 30 samples | 0.08419 | 0.08419 | measured on the schematic (stretch) | schematic with extracted core |
+| Phase margin of the threshold follower into its capacitor | at least 60 | 89.27 | deg | ff rate=1 | 89.27 | 90.276 | met on the schematic | schematic |
+| Macro capacitance at the RF pin, pad excluded | at most 350 | 329.97 | fF | ss | 308.2 | 329.97 | met on the schematic | schematic with extracted core |
+| Latest sample over mismatch at the slow corner, 8.192 kb/s | at most 0.75 | 0.6567 |  | ss rate=1 sample 3 | 0.6303 | 0.6567 | met on the schematic | schematic |
+| Earliest sample over mismatch at the fast corner, 8.192 kb/s | at least 0.25 | 0.4307 |  | ff rate=1 sample 4 | 0.4307 | 0.4611 | met on the schematic | schematic |
+| Idle margin at -40 C with the 27 C trim code held | at least 0 | 6.2375 | mV | tt sample 17 | 6.2375 | 9.2992 | met on the schematic | schematic |
+| Idle margin at 85 C with the 27 C trim code held | at least 0 | 9.5035 | mV | tt sample 5 | 9.5035 | 12.413 | met on the schematic | schematic |
+| Largest error of a trim step against 2 mV, over all codes at 27 C | at most 10 | 22.06 | % | tt sample 23 | 6.008 | 22.06 | missed on the schematic | schematic |
 
 The first packet of the typical whole-receiver run is shown below, and the
 detector's input resistance against temperature after it, both from the same
