@@ -160,8 +160,8 @@ chip, since EN clears one bit after WU.
 ==================
 
 The table below lists every figure that the sign-off run of ``.ci/run``
-measured on a clean clone of revision dad8619 (signoff run
-signoff/ratwake.toml, 32 minutes on 8 cores with the planted faults). The
+measured on a clean clone of revision a8fed70 (signoff run
+signoff/ratwake.toml, 56 minutes on 8 cores with the planted faults). The
 Status column is the sign-off command's and reads "on the schematic" for
 every row, and the Source column says where each figure comes from: the
 schematic, the schematic with the ladder core extracted from its drawn

@@ -29,10 +29,14 @@ decoder and correlator logic follow.
 ## Results
 
 The table below is the `spec/table.md` that `signoff run signoff/ratwake.toml`
-wrote when `.ci/run` ran on a clean clone of revision dad8619, with an empty
-HOME, in 32 minutes on 8 cores, planted faults included, with a Source column
-added. The trim step row failed there and is on the pending list, so the same
-measurements end SIGNOFF OPEN. `signoff/ladder.toml` ended SIGNOFF PASS.
+wrote when `.ci/run` ran on a clean clone of revision a8fed70, with an empty
+HOME, in 56 minutes and 18,200 CPU seconds on 8 cores, planted faults
+included, with a Source column added. The trim step row failed there and is
+on the pending list. In the same run the planted trim fault voided one
+sample instead of failing the row, because the trim bench refused a part
+whose DIN is not monotonic over the codes, so that run ended SIGNOFF FAIL.
+The trim bench now measures such a part at the zero code of the trim
+procedure. `signoff/ladder.toml` ended SIGNOFF PASS.
 Every bench that contains the detector simulates the ladder core from the
 netlist that Magic extracted from its drawn layout. The model's figures come
 from a real-number model whose parameters the model bench takes from block
