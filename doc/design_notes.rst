@@ -441,6 +441,19 @@ tt and ff. The boosters' residual imbalance is not in the 1 kb/s trim and
 moves VTHR by 0.8 mV at tt and 1.4 mV at ff against the idle margin.
 Note 7.3 replaces these pairs with pfet pairs that work down to VSS.
 
+5.10 Planted trim fault voided a sample
+--------------------------------------
+
+In the sign-off run of revision a8fed70 the planted trim fault (both sign
+switches from one phase) was not caught. With the pfet boosters of note 7.3,
+DIN at tt sample 4 of the faulted part fell, rose and fell again over the
+codes, the search refused it as not monotonic, and the run gave no figure,
+which is no catch. The trim procedure defines the zero code as the first
+code from which DIN stays low, which holds for such a part too. The trim
+bench now measures it there by DC sweeps, as it does a part out of the
+trim range. With the fault applied by hand, every one of the 30 samples at
+tt gave a figure and 22 missed the 2 mV row, up to 11.76 mV.
+
 6. Logic and simulation
 =======================
 
