@@ -10,10 +10,11 @@ ratwake 433 MHz OOK wake-up receiver macro
 ==============
 
 ratwake is a wake-up receiver macro for the SKY130 process. It listens for a
-433 MHz on-off keyed carrier at under 500 nW and raises a one-bit wake-up
-pulse when a Manchester-coded codeword of 256 bits (or 16 bits for
+433 MHz on-off keyed carrier, at under 500 nW at 1 kb/s, and raises a one-bit
+wake-up pulse when a Manchester-coded codeword of 256 bits (or 16 bits for
 production test) matches its programmed codeword to within a set number of
-errors.
+errors. With RATE high for 8.192 kb/s the threshold boosters are on, and it
+listens at about 1.0 uW at tt (section 3.1).
 
 The RF pin is driven from a 50 ohm antenna through an external L-match. Two
 differential ladders of zero-current subthreshold MOSFET diodes rectify the
@@ -97,9 +98,25 @@ decodes one packet and clears EN when the packet ends or can no longer
 match.
 
 With RATE high the threshold's booster pairs are on, so that VTHR leaves its
-idle level within the first chips of a strong packet. They add about 300 nA
-of supply current at tt (design notes, section 7.3). With RATE low they are
-off, and the listening power of section 4 holds.
+idle level within the first chips of a strong packet, and the clock
+recovery's bias resistor takes 8.192 times its RATE low current. Section 4
+gives the listening power with RATE low. The table below gives it with RATE
+high, with no signal, EN low and the trim of section 3.4. It comes from
+copies of the idle bench with RATE high, on the schematic with the extracted
+ladder core, run by hand outside CI at revision 2683db5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner
+     - tt, 1.8 V, 27 C
+     - ss, 1.62 V, -40 C
+     - ff, 1.98 V, 85 C
+   * - Listening power with RATE high, nW
+     - 1,011
+     - 634.5
+     - 1,491
 
 3.2 Packet
 ----------
@@ -130,11 +147,15 @@ each corner's process and passives before they measure at the corner.
 
 1. Power the macro and wait for the readiness time (section 4) so that the
    weak nodes and the threshold have settled.
-2. Step TRIM[5:0] through its codes from the most negative to the most
-   positive, holding each code until the threshold has settled again, and
-   read DIN at the end of each. The zero code is the first code from which
-   DIN stays low. A part whose DIN keeps one state over every code is out
-   of the trim range.
+2. With RATE low, step TRIM[5:0] through its codes from the most negative
+   to the most positive, holding each code until the threshold has settled
+   again, and read DIN at the end of each. The zero code is the first code
+   from which DIN stays low. A part whose DIN keeps one state over every
+   code is out of the trim range. With RATE high the boosters' imbalance
+   moves the threshold. On the nominal part at tt, ss and ff the zero code
+   was 0 with RATE high against 2 with RATE low, in the by-hand runs of
+   section 3.1 with RATE high in the trim search too, so a part trimmed
+   with RATE high keeps only about 2 mV of its 6 mV idle margin at 1 kb/s.
 3. Set TRIM 3 codes (6 mV) beyond the zero code toward a quiet DIN, across
    the sign bit where needed. This is the idle code, and its distance from
    the zero code is the idle margin against noise.
@@ -552,11 +573,12 @@ the diodes, so at the same pin amplitude these transients give the ladders
 less than 433 MHz does. That is conservative for weak inputs, but at
 -40 dBm the 433 MHz level clips the amplifier, which these transients do not
 reach. The rx_level bench therefore runs 433 MHz at -40 dBm with the
-amplifier as the ladders' load until their difference has settled, and sets
-the 500 kHz amplitude so that the settled ladder difference is the same. It
-sends a packet with two codeword errors at THR 14, which must wake, and 2
-bits after its last chip one with three errors, which must not, and loads
-DIN, CLK and DDIN with the kit's buffer inputs and 20 fF each. The logic
+amplifier as the ladders' load for 16 us, where their difference is still
+rising slowly, and sets the 500 kHz amplitude so that the ladder difference
+that it settles to over 160 us is the same. It sends a packet with two
+codeword errors at THR 14, which must wake, and 2 bits after its last chip
+one with three errors, which must not, and loads DIN, CLK and DDIN with the
+kit's buffer inputs and 20 fF each. The logic
 runs in ngspice through d_cosim with Verilator, and its outputs reach the
 analog nodes through sky130_fd_sc_hd buffers from the kit's transistor
 netlists.
@@ -711,6 +733,68 @@ With the ladder level that 433 MHz gives at -40 dBm it failed to wake at ss
 before that change, and the rx_level bench now wakes there. Whether 256-bit
 packets at that corner and rate are lost on the transistors is open. The
 specification sets its sensitivity at 1 kb/s only.
+
+At ss and 8.192 kb/s a packet a little stronger than -40 dBm fails to wake.
+Stronger packets are not yet handled. The table below gives copies of the
+rx_level bench at ss, run by hand outside CI at revision 2683db5, on the
+schematic with the extracted ladder core. Each sets the 500 kHz source for
+the 433 MHz ladder level of its power after 16 us, which still rises slowly,
+so the margin at ss is a little under the 1 to 1.5 dB between the last wake
+and the first miss. The last row drives a fixed source with either trim.
+The DIN fall is the latest over the first eight carrier chips of the packet
+that must wake, counted from the carrier's stop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 16 16 16
+
+   * - Power, dBm
+     - Source, mV
+     - Ladders at 433 MHz, mV
+     - TRIM
+     - Wakes of 1
+     - DIN fall, chips
+   * - -40
+     - 70.01
+     - 80.76
+     - 5
+     - 1
+     - 0.35
+   * - -39.5
+     - 71.98
+     - 87.39
+     - 5
+     - 1
+     - 0.37
+   * - -39
+     - 74.2
+     - 94.13
+     - 5
+     - 1
+     - 0.39
+   * - -38.5
+     - 76.51
+     - 100.9
+     - 5
+     - 0
+     - 0.42
+   * - -38
+     - 78.87
+     - 107.8
+     - 5
+     - 0
+     - 0.44
+   * - not set
+     - 76.3
+     - not run
+     - 5 or 3
+     - 0
+     - 0.42
+
+Where it fails, the reception ends 11 to 12 chips into the packet. TRIM 3 is
+the idle code that the trim procedure gives with RATE high (section 3.4).
+Copies at tt and ff at -35 dBm woke once and stayed silent on the second
+packet.
 
 The false-wake record is listed below. No corner woke on any of the 10,000
 non-matching packets at -40 dBm or in 60 s of noise, at either rate.

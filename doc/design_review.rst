@@ -217,3 +217,10 @@ runs. They are listed in the same form.
      - Pfet threshold boosters with a low-Vt floor, and a six-unit delay
        element.
      - wake_ladder_level and reject_ladder_level (rx_level) at every corner
+   * - 21
+     - At ss and 8.192 kb/s a packet 1.5 dB above -40 dBm fails to wake, and
+       RATE high triples listening power and moves the trim, which the
+       documents did not state.
+     - minor
+     - Stated in the datasheet.
+     - by-hand runs only

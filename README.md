@@ -1,8 +1,11 @@
 # ratwake
 
-ratwake is a 433 MHz OOK wake-up receiver macro on SKY130. It listens at under
-500 nW from a 1.62 to 1.98 V supply, from -40 to 85 C, and raises a wake-up
-pulse (WU) only when a Manchester-coded codeword matches its programmed one.
+ratwake is a 433 MHz OOK wake-up receiver macro on SKY130. It runs from a 1.62
+to 1.98 V supply, from -40 to 85 C, and raises a wake-up pulse (WU) only when
+a Manchester-coded codeword matches its programmed one. At 1 kb/s it listens
+at under 500 nW (typical, 1.8 V, 27 C). With RATE high for 8.192 kb/s the
+threshold's boosters are on, and it listens at about 1.0 uW at the same
+point (datasheet, section 3.1).
 The detector's input resistance is held fixed over temperature by a PTAT-fed
 replica of the detector diode, so the external L-match never needs retuning.
 
