@@ -738,9 +738,9 @@ At ss and 8.192 kb/s a packet a little stronger than -40 dBm fails to wake.
 Stronger packets are not yet handled. The table below gives copies of the
 rx_level bench at ss, run by hand outside CI at revision 2683db5, on the
 schematic with the extracted ladder core. Each sets the 500 kHz source for
-the 433 MHz ladder level of its power after 16 us, which still rises slowly,
-so the margin at ss is a little under the 1 to 1.5 dB between the last wake
-and the first miss. The last row drives a fixed source with either trim.
+the 433 MHz ladder level of its power after 16 us, as in section 5, so the
+margin at ss is a little under the 1 to 1.5 dB between the last wake and the
+first miss. The last row drives a fixed source with either trim.
 The DIN fall is the latest over the first eight carrier chips of the packet
 that must wake, counted from the carrier's stop.
 
